@@ -1,0 +1,45 @@
+# ============================================================================
+# Makefile   cit-pixel build targets
+# ============================================================================
+
+NGSPICE   ?= ngspice
+RTL       := $(wildcard rtl/*.sv)
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/sequencer_cosim.so
+
+.PHONY: cosim channel test signoff clean
+
+# ----------------------------------------------------------------------------
+# Sequencer library for d_cosim
+# ----------------------------------------------------------------------------
+
+# vlnggen names the library after the first source ending in .v and has no
+# name at all for .sv sources, so the top module goes first under a .v name.
+# It needs verilator, make, python3 and g++ on PATH, and nothing from HOME.
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cp rtl/sequencer_cosim.sv $(COSIM_DIR)/sequencer_cosim.v
+	cd $(COSIM_DIR) && $(NGSPICE) -b vlnggen -- -Wall --top-module sequencer_cosim \
+	    sequencer_cosim.v $(filter-out %/sequencer_cosim.sv,$(addprefix $(CURDIR)/,$(RTL)))
+	test -f $@
+
+cosim: $(COSIM_LIB)
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# whole channel at the typical corner, with what each run read
+channel: cosim
+	signoff sim signoff/channel.toml channel --corner typical
+	cat build/signoff/channel.sim.channel/spec/channel/typical/post.log
+
+test:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/channel.toml
+
+clean:
+	rm -rf build/cosim

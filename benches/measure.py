@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py   figures derived from the benches' printed samples
+# ============================================================================
+"""Reads what a bench deck printed (name = number lines in run.log, and the
+noise spectrum it wrote) and prints the derived figures the same way."""
+
+import math
+import os
+import re
+import sys
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ELECTRON_CHARGE = 1.602176634e-19
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+def read_figures(text, names):
+    """Returns the named figures from printed lines; each must appear once
+    with a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{name}: '{value}' is not a number")
+        if not math.isfinite(number):
+            raise MeasureError(f"{name}: {value} is not finite")
+        if name in found:
+            raise MeasureError(f"{name} is printed twice")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("missing: " + ", ".join(missing))
+    return found
+
+
+def read_spectrum(path):
+    """Two columns, frequency in Hz and noise density in V/sqrt(Hz), as
+    ngspice's wrdata writes them."""
+    frequencies, densities = [], []
+    with open(path) as spectrum:
+        for number, line in enumerate(spectrum, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected two columns")
+            try:
+                frequency, density = float(fields[0]), float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            if frequencies and frequency <= frequencies[-1]:
+                raise MeasureError(f"{path}:{number}: frequency not rising")
+            frequencies.append(frequency)
+            densities.append(density)
+    if len(frequencies) < 10:
+        raise MeasureError(f"{path}: too few points")
+    return frequencies, densities
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def read_errors(dark_high, dark_unity, bright_high, bright_unity, fd_step):
+    """Misses of the four channel checks: dark outputs near zero, the high
+    range clipped by the bright packet, and the bright unity output at twice
+    its probed fd step."""
+    errors = 0
+    if abs(dark_high) > 0.050:
+        errors += 1
+    if abs(dark_unity) > 0.020:
+        errors += 1
+    if bright_high < 0.8:
+        errors += 1
+    if fd_step <= 0 or abs(bright_unity - 2 * fd_step) > 0.05 * 2 * fd_step:
+        errors += 1
+    return errors
+
+
+def gain_ratio(high_dark, high_signal, unity_dark, unity_signal):
+    """High to unity gain for the same packet, dark output subtracted in
+    each range."""
+    unity = unity_signal - unity_dark
+    if unity <= 0:
+        raise MeasureError(f"unity output of the packet is {unity:.4g} V")
+    return (high_signal - high_dark) / unity
+
+
+def line_fit(steps, outputs):
+    """Best straight line through (step, output); returns the worst
+    deviation in percent of the output span and the span of steps."""
+    if len(steps) != len(outputs) or len(steps) < 3:
+        raise MeasureError("a line needs three points or more")
+    count = len(steps)
+    mean_x = sum(steps) / count
+    mean_y = sum(outputs) / count
+    sxx = sum((x - mean_x) ** 2 for x in steps)
+    if sxx == 0:
+        raise MeasureError("all steps are equal")
+    slope = sum((x - mean_x) * (y - mean_y)
+                for x, y in zip(steps, outputs)) / sxx
+    offset = mean_y - slope * mean_x
+    span = max(outputs) - min(outputs)
+    if span <= 0:
+        raise MeasureError("the outputs do not move")
+    worst = max(abs(y - (offset + slope * x)) for x, y in zip(steps, outputs))
+    return 100 * worst / span, max(steps) - min(steps)
+
+
+def settling_error(samples, reference, ranges):
+    """Worst error of each held sample against the slow run, in percent of
+    its own range's output. samples and reference map sample names to
+    volts, ranges maps each sample name to its range's output."""
+    worst = None
+    for name, value in samples.items():
+        if name not in reference or name not in ranges:
+            raise MeasureError(f"no reference for {name}")
+        if ranges[name] <= 0:
+            raise MeasureError(f"range output of {name} is not positive")
+        error = 100 * abs(value - reference[name]) / ranges[name]
+        worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise MeasureError("no samples")
+    return worst
+
+
+def cds_noise(frequencies, densities, interval):
+    """RMS output noise after double sampling at the given interval: the
+    density squared times 4 sin^2(pi f T), integrated over the sweep.
+
+    The weight is integrated exactly across each step and the density is
+    taken as the mean of its ends, so a log sweep that is coarse against
+    the weight's ripple at high frequencies still gives its mean of 2."""
+    total = 0.0
+    points = list(zip(frequencies, densities))
+    for (low, low_density), (high, high_density) in zip(points, points[1:]):
+        weight = 2 * (high - low) - (math.sin(2 * math.pi * high * interval)
+                                     - math.sin(2 * math.pi * low * interval)) / (math.pi * interval)
+        total += 0.5 * (low_density ** 2 + high_density ** 2) * weight
+    return math.sqrt(total)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def row_figures(text, run, rows):
+    """Both range outputs and the fd probes of the listed rows: high is
+    hs - hr, unity is lr - ls, so both are positive for a packet."""
+    names = [f"{run}_{kind}_{row}" for row in rows
+             for kind in ("hr", "hs", "lr", "ls", "fdt", "fdu", "col")]
+    f = read_figures(text, names)
+    return {row: {"high": f[f"{run}_hs_{row}"] - f[f"{run}_hr_{row}"],
+                  "unity": f[f"{run}_lr_{row}"] - f[f"{run}_ls_{row}"],
+                  "transfer": f[f"{run}_fdt_{row}"],
+                  "reset": f[f"{run}_fdu_{row}"],
+                  "column": f[f"{run}_col_{row}"],
+                  "samples": {kind: f[f"{run}_{kind}_{row}"]
+                              for kind in ("hr", "hs", "lr", "ls")}}
+            for row in rows}
+
+
+def channel_figures(text, dark_row=2, bright_row=4):
+    rows = row_figures(text, "row", [dark_row, bright_row])
+    dark, bright = rows[dark_row], rows[bright_row]
+    return {"read_errors": read_errors(dark["high"], dark["unity"],
+                                       bright["high"], bright["unity"],
+                                       bright["reset"]),
+            "dark_high_mv": 1000 * dark["high"],
+            "dark_unity_mv": 1000 * dark["unity"],
+            "bright_high_v": bright["high"],
+            "bright_unity_v": bright["unity"],
+            "col_reset_v": bright["column"]}
+
+
+def ratio_figures(text, vdda, dark_row=2, signal_row=4):
+    rows = row_figures(text, "row", [dark_row, signal_row])
+    dark, signal = rows[dark_row], rows[signal_row]
+    column = min(dark["column"], signal["column"])
+    headroom = vdda - 0.4 - max(dark["column"], signal["column"])
+    return {"gain_ratio": gain_ratio(dark["high"], signal["high"],
+                                     dark["unity"], signal["unity"]),
+            "high_packet_mv": 1000 * (signal["high"] - dark["high"]),
+            "unity_packet_mv": 1000 * (signal["unity"] - dark["unity"]),
+            "col_reset_v": column,
+            "col_headroom_v": headroom}
+
+
+def linearity_figures(text, rows):
+    table = row_figures(text, "row", range(1, rows))
+    error, swing = line_fit([table[row]["reset"] for row in table],
+                            [table[row]["unity"] for row in table])
+    return {"unity_error_pct": error, "unity_swing_v": swing}
+
+
+def mismatch_figures(text, dark_row=1, signal_row=2):
+    rows = row_figures(text, "row", [dark_row, signal_row])
+    dark, signal = rows[dark_row], rows[signal_row]
+    step = signal["transfer"] - dark["transfer"]
+    if step <= 0:
+        raise MeasureError(f"the packet moved fd by {step:.4g} V")
+    gain = (signal["high"] - dark["high"]) / step
+    if gain <= 0:
+        raise MeasureError(f"high-range gain is {gain:.4g}")
+    return {"high_gain": gain, "dark_fd_mv": 1000 * dark["high"] / gain}
+
+
+def settling_figures(text):
+    fast = row_figures(text, "fast", [1, 3])
+    slow = row_figures(text, "slow", [1, 3])
+    high, unity = slow[1], slow[3]
+    ranges = {"hr": high["high"], "hs": high["high"],
+              "lr": unity["unity"], "ls": unity["unity"]}
+    samples = {kind: fast[1 if kind in ("hr", "hs") else 3]["samples"][kind]
+               for kind in ranges}
+    reference = {kind: slow[1 if kind in ("hr", "hs") else 3]["samples"][kind]
+                 for kind in ranges}
+    return {"settling_error_pct": settling_error(samples, reference, ranges)}
+
+
+def noise_figures(text, spectrum_path):
+    """Output noise of the held channel through double sampling, referred
+    to electrons by the transient's own conversion gain at the hold bank.
+    The operating point and the fd-to-hold gain must first agree with the
+    transient."""
+    f = read_figures(text, ["cds_interval_us", "packet_e", "az_col_v",
+                            "op_col_v", "ac_gain"])
+    rows = row_figures(text, "row", [1, 2])
+    dark, signal = rows[1], rows[2]
+    packet = signal["high"] - dark["high"]
+    step = signal["transfer"] - dark["transfer"]
+    if packet <= 0 or step <= 0 or f["packet_e"] <= 0:
+        raise MeasureError("the packet gave no high-range output")
+    transient_gain = packet / step
+    if abs(f["op_col_v"] - f["az_col_v"]) > 0.020:
+        raise MeasureError("operating point: column %.4f V against %.4f V "
+                           "in the transient" % (f["op_col_v"], f["az_col_v"]))
+    if abs(f["ac_gain"] - transient_gain) > 0.10 * transient_gain:
+        raise MeasureError("fd-to-hold gain %.3g against %.3g in the "
+                           "transient" % (f["ac_gain"], transient_gain))
+    frequencies, densities = read_spectrum(spectrum_path)
+    rms = cds_noise(frequencies, densities, f["cds_interval_us"] * 1e-6)
+    volts_per_electron = packet / f["packet_e"]
+    return {"noise_e": rms / volts_per_electron,
+            "noise_hold_uv": rms * 1e6,
+            "hold_per_e_uv": volts_per_electron * 1e6,
+            "high_gain": transient_gain}
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise MeasureError("usage: measure.py channel|ratio|mismatch|"
+                           "linearity ROWS|settling|noise")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    bench = argv[1]
+    if bench == "channel":
+        figures = channel_figures(text)
+    elif bench == "ratio":
+        figures = ratio_figures(text, float(os.environ["SIGNOFF_VDD"]))
+    elif bench == "mismatch":
+        figures = mismatch_figures(text)
+    elif bench == "linearity":
+        figures = linearity_figures(text, int(argv[2]))
+    elif bench == "settling":
+        figures = settling_figures(text)
+    elif bench == "noise":
+        figures = noise_figures(text, os.path.join(folder, "noise.txt"))
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, OSError) as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

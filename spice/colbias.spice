@@ -1,0 +1,23 @@
+* ============================================================================
+* colbias.spice   wide-swing cascoded NMOS column bias
+* ============================================================================
+
+.subckt colbias vdda vss iref coltail vbn vbc
+
+* reference leg, 5 uA from iref
+* The resistor holds the cascode gate about 0.25 V above the mirror gate, so
+* each mirror device keeps just over its saturation voltage.
+xrlift  iref    vbn     vss             rppd         w=0.5u  l=95u
+xmcref  vbn     iref    nref    vss     sg13_hv_nmos w=2u    l=1u
+xmref   nref    vbn     vss     vss     sg13_hv_nmos w=2u    l=2u
+
+* cascode gate tap
+xrtap   iref    vbc     vss             rppd         w=0.5u  l=2u
+
+* column tail sink, 10 uA as two units
+xmout1  nout    vbn     vss     vss     sg13_hv_nmos w=2u    l=2u
+xmout2  nout    vbn     vss     vss     sg13_hv_nmos w=2u    l=2u
+xmcas1  coltail vbc     nout    vss     sg13_hv_nmos w=2u    l=1u
+xmcas2  coltail vbc     nout    vss     sg13_hv_nmos w=2u    l=1u
+
+.ends

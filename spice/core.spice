@@ -1,0 +1,24 @@
+* ============================================================================
+* core.spice   signal path from pixel to hold bank
+* ============================================================================
+
+.subckt core vdda vss vrst vcm iref pd col pout hr hs lr ls
++ sel tx rstb fbb azb prst prstb hrg hrgb hsg hsgb lrg lrgb lsg lsgb
+
+* blocks
+xpix   vdda vss vrst pd col coltail sel tx rstb fbb azb           pixel
+xbias  vdda vss iref coltail vbn vbc                              colbias
+xpga   vdda vss vcm col pout vbn vbc prst prstb                   pga
+xhold  vdda vss pout hr hs lr ls hrg hrgb hsg hsgb lrg lrgb lsg lsgb hold
+
+* estimated wire loads, removed once the core is drawn
+xwcol   col     vss cparasitic c=40f
+xwtail  coltail vss cparasitic c=15f
+xwvbn   vbn     vss cparasitic c=20f
+xwvbc   vbc     vss cparasitic c=20f
+xwpout  pout    vss cparasitic c=25f
+xwhr    hr      vss cparasitic c=10f
+xwhs    hs      vss cparasitic c=10f
+xwlr    lr      vss cparasitic c=10f
+xwls    ls      vss cparasitic c=10f
+.ends core

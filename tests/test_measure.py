@@ -1,0 +1,282 @@
+# ============================================================================
+# test_measure.py   known answers for the bench measurements
+# ============================================================================
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+
+def test_read_figures_takes_named_numbers():
+    text = "noise\nhr_v = 1.25\nother = x\nhs_v = -2e-3\n"
+    assert measure.read_figures(text, ["hr_v", "hs_v"]) == {"hr_v": 1.25, "hs_v": -0.002}
+
+
+def test_read_figures_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures("hr_v = 1.0\n", ["hr_v", "hs_v"])
+
+
+def test_read_figures_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures("hr_v = 1.0.3\n", ["hr_v"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures("hr_v = nan\n", ["hr_v"])
+
+
+def test_read_figures_twice_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures("hr_v = 1\nhr_v = 2\n", ["hr_v"])
+
+
+# ----------------------------------------------------------------------------
+# Channel checks
+# ----------------------------------------------------------------------------
+
+def test_read_errors_clean_row():
+    assert measure.read_errors(0.01, -0.005, 1.0, 0.41, 0.2) == 0
+
+
+def test_read_errors_each_check():
+    assert measure.read_errors(0.06, 0.0, 1.0, 0.4, 0.2) == 1
+    assert measure.read_errors(-0.06, 0.0, 1.0, 0.4, 0.2) == 1
+    assert measure.read_errors(0.0, 0.03, 1.0, 0.4, 0.2) == 1
+    assert measure.read_errors(0.0, 0.0, 0.7, 0.4, 0.2) == 1
+    assert measure.read_errors(0.0, 0.0, 1.0, 0.45, 0.2) == 1
+
+
+def test_read_errors_swapped_unity_sign():
+    # a unity output read as ls - lr comes out negative and must miss
+    assert measure.read_errors(0.0, 0.0, 1.0, -0.4, 0.2) == 1
+    assert measure.read_errors(0.0, 0.0, 1.0, 0.4, -0.2) == 1
+
+
+def test_gain_ratio_subtracts_dark():
+    # 230 mV and 25.6 mV from the packet, offsets of +50 mV and -5 mV
+    ratio = measure.gain_ratio(0.050, 0.280, 0.005, 0.0306)
+    assert ratio == pytest.approx(230 / 25.6, rel=1e-6)
+
+
+def test_gain_ratio_negative_unity_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_ratio(0.0, 0.4, 0.02, 0.01)
+
+
+# ----------------------------------------------------------------------------
+# Line fit
+# ----------------------------------------------------------------------------
+
+def test_line_fit_straight_line():
+    steps = [0.1 * k for k in range(8)]
+    error, swing = measure.line_fit(steps, [0.3 + 2 * x for x in steps])
+    assert error == pytest.approx(0, abs=1e-9)
+    assert swing == pytest.approx(0.7)
+
+
+def test_line_fit_known_bow():
+    # y = x^2 on 0, 0.5, 1: best line y = x - 1/12, worst residual 1/6
+    error, swing = measure.line_fit([0, 0.5, 1], [0, 0.25, 1])
+    assert error == pytest.approx(100 / 6, rel=1e-6)
+    assert swing == pytest.approx(1)
+
+
+def test_line_fit_too_few_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([0, 1], [0, 1])
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settling_picks_worst_in_either_order():
+    reference = {"hr": 1.0, "hs": 1.5}
+    ranges = {"hr": 0.5, "hs": 0.5}
+    first = measure.settling_error({"hr": 1.001, "hs": 1.5025}, reference, ranges)
+    second = measure.settling_error({"hr": 1.0025, "hs": 1.501}, reference, ranges)
+    assert first == pytest.approx(0.5)
+    assert second == pytest.approx(0.5)
+
+
+def test_settling_uses_own_range():
+    error = measure.settling_error({"lr": 1.002}, {"lr": 1.0}, {"lr": 0.2})
+    assert error == pytest.approx(1.0)
+
+
+def test_settling_missing_reference_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_error({"hr": 1.0}, {}, {"hr": 0.5})
+
+
+# ----------------------------------------------------------------------------
+# Noise with double sampling
+# ----------------------------------------------------------------------------
+
+def single_pole(density, corner, points=20000):
+    frequencies = [10 ** (k * 10 / points) for k in range(points + 1)]
+    densities = [density / math.sqrt(1 + (f / corner) ** 2) for f in frequencies]
+    return frequencies, densities
+
+
+def test_cds_noise_single_pole_known_answer():
+    # S0/(1+(f/fc)^2) through 4 sin^2(pi f T) integrates to S0 pi fc (1 - exp(-2 pi fc T))
+    density, corner, interval = 1e-6, 1e5, 9e-6
+    frequencies, densities = single_pole(density, corner)
+    expected = math.sqrt(density ** 2 * math.pi * corner
+                         * (1 - math.exp(-2 * math.pi * corner * interval)))
+    assert measure.cds_noise(frequencies, densities, interval) == pytest.approx(expected, rel=0.01)
+
+
+def test_cds_noise_coarse_sweep():
+    # 20 points a decade still meets the single-pole answer within 2 %
+    density, corner, interval = 1e-6, 3e6, 9e-6
+    frequencies = [10 ** (1 + k / 20) for k in range(181)]
+    densities = [density / math.sqrt(1 + (f / corner) ** 2) for f in frequencies]
+    expected = math.sqrt(density ** 2 * math.pi * corner
+                         * (1 - math.exp(-2 * math.pi * corner * interval)))
+    assert measure.cds_noise(frequencies, densities, interval) == pytest.approx(expected, rel=0.02)
+
+
+def test_cds_noise_rejects_low_frequency_noise():
+    # a short interval removes most of a low corner's noise
+    frequencies, densities = single_pole(1e-6, 1e3)
+    long_interval = measure.cds_noise(frequencies, densities, 1e-3)
+    short_interval = measure.cds_noise(frequencies, densities, 1e-6)
+    assert short_interval < 0.2 * long_interval
+
+
+def test_read_spectrum_garbled_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("1 1e-6\n2 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_spectrum(str(path))
+
+
+def test_read_spectrum_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_spectrum(str(tmp_path / "absent.txt"))
+
+
+def white_spectrum(tmp_path):
+    path = tmp_path / "noise.txt"
+    frequencies = [10 ** (1 + 4 * k / 2000) for k in range(2001)]
+    path.write_text("".join(f"{f:.6e} 1.000000e-06\n" for f in frequencies))
+    return str(path), frequencies
+
+
+def noise_case():
+    with open(os.path.join(CASES, "noise_run.log")) as log:
+        return log.read()
+
+
+def test_noise_figures_case(tmp_path):
+    # 1 uV/rtHz white to 100 kHz, 9 us interval; 400 mV for 200 e- is
+    # 2 mV/e- at the hold node, over an fd step of 8 mV a gain of 50
+    path, frequencies = white_spectrum(tmp_path)
+    figures = measure.noise_figures(noise_case(), path)
+    rms = measure.cds_noise(frequencies, [1e-6] * len(frequencies), 9e-6)
+    assert figures["noise_e"] == pytest.approx(rms / 2e-3, rel=1e-6)
+    assert figures["high_gain"] == pytest.approx(50, rel=1e-6)
+    # white noise: integral of 4 sin^2(pi f T) is 2 f - sin(2 pi f T) / (pi T)
+    def integral(f):
+        return 2 * f - math.sin(2 * math.pi * f * 9e-6) / (math.pi * 9e-6)
+    assert rms == pytest.approx(1e-6 * math.sqrt(integral(1e5) - integral(10)), rel=0.01)
+
+
+def test_noise_figures_bad_operating_point_fails(tmp_path):
+    path, _ = white_spectrum(tmp_path)
+    for level in ("2.370", "2.430"):
+        with pytest.raises(measure.MeasureError):
+            measure.noise_figures(noise_case().replace("op_col_v = 2.400", f"op_col_v = {level}"), path)
+
+
+def test_noise_figures_gain_off_fails_either_way(tmp_path):
+    path, _ = white_spectrum(tmp_path)
+    for gain in ("44.0", "56.0"):
+        with pytest.raises(measure.MeasureError):
+            measure.noise_figures(noise_case().replace("ac_gain = 50.5", f"ac_gain = {gain}"), path)
+
+
+# ----------------------------------------------------------------------------
+# Row benches
+# ----------------------------------------------------------------------------
+
+def rows_case():
+    with open(os.path.join(CASES, "rows_run.log")) as log:
+        return log.read()
+
+
+def test_ratio_from_rows():
+    # high 460 mV, unity 20.6 mV from the packet after the dark rows
+    figures = measure.ratio_figures(rows_case(), 3.3, 1, 3)
+    assert figures["gain_ratio"] == pytest.approx(0.460 / 0.0206, rel=1e-6)
+    assert figures["high_packet_mv"] == pytest.approx(460, rel=1e-6)
+    assert figures["unity_packet_mv"] == pytest.approx(20.6, rel=1e-6)
+    assert figures["col_reset_v"] == pytest.approx(2.36)
+    assert figures["col_headroom_v"] == pytest.approx(3.3 - 0.4 - 2.38)
+
+
+def test_mismatch_from_rows():
+    # 460 mV over a 10 mV fd step, and 20 mV dark refers to 0.435 mV
+    figures = measure.mismatch_figures(rows_case(), 1, 3)
+    assert figures["high_gain"] == pytest.approx(46, rel=1e-6)
+    assert figures["dark_fd_mv"] == pytest.approx(20 / 46, rel=1e-6)
+
+
+def test_channel_from_rows():
+    # bright unity 25.6 mV against 2 x 15 mV is 15 % off, and high is under 0.8 V
+    figures = measure.channel_figures(rows_case(), 1, 3)
+    assert figures["read_errors"] == 2
+    assert figures["dark_high_mv"] == pytest.approx(20)
+
+
+def test_rows_missing_row_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.row_figures(rows_case(), "row", [1, 2])
+
+
+def settling_case(errors):
+    """Fast and slow runs of a high row (1) and a unity row (3); errors adds
+    volts to the fast run's samples."""
+    rows = {1: {"hr": 1.7, "hs": 2.2, "lr": 1.71, "ls": 1.70},
+            3: {"hr": 1.7, "hs": 1.9, "lr": 1.71, "ls": 0.31}}
+    lines = []
+    for run in ("fast", "slow"):
+        for row, samples in rows.items():
+            values = dict(samples, fdt=0.01, fdu=0.7, col=2.4)
+            if run == "fast":
+                for kind in samples:
+                    values[kind] += errors.get((kind, row), 0.0)
+            lines += [f"{run}_{kind}_{row} = {value:.6f}" for kind, value in values.items()]
+    return "\n".join(lines)
+
+
+def test_settling_from_runs_both_orders():
+    # 1 mV on hr against the 500 mV high output, 0.7 mV on ls against 1.4 V
+    first = settling_case({("hr", 1): 0.001, ("ls", 3): 0.0007})
+    second = settling_case({("hr", 1): 0.0005, ("ls", 3): 0.0014})
+    assert measure.settling_figures(first)["settling_error_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert measure.settling_figures(second)["settling_error_pct"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_linearity_from_rows():
+    lines = []
+    for row in range(1, 8):
+        step = 0.1 * row
+        unity = 2 * step + (0.01 if row == 4 else 0.0)
+        values = {"hr": 1.7, "hs": 2.5, "lr": 1.71, "ls": 1.71 - unity, "fdt": 0.01, "fdu": step, "col": 2.4}
+        lines += [f"row_{kind}_{row} = {value}" for kind, value in values.items()]
+    figures = measure.linearity_figures("\n".join(lines), 8)
+    assert figures["unity_swing_v"] == pytest.approx(0.6)
+    assert 0.5 < figures["unity_error_pct"] < 1.0

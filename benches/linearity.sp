@@ -4,7 +4,7 @@
 .param tclk = 100n
 .param trow = {400*tclk}
 .param q0 = 2000  q1 = 0      q2 = 2700   q3 = 5300
-.param q4 = 8000  q5 = 10700  q6 = 13300  q7 = 16000
+.param q4 = 8000  q5 = 10700  q6 = 13400  q7 = 16500
 
 .include $ROOT/benches/rig.inc
 

@@ -219,14 +219,14 @@ def mismatch_figures(text, dark_row=1, signal_row=2):
 
 
 def settling_figures(text):
-    fast = row_figures(text, "fast", [1, 3])
-    slow = row_figures(text, "slow", [1, 3])
-    high, unity = slow[1], slow[3]
+    fast = row_figures(text, "fast", [1, 2])
+    slow = row_figures(text, "slow", [1, 2])
+    high, unity = slow[1], slow[2]
     ranges = {"hr": high["high"], "hs": high["high"],
               "lr": unity["unity"], "ls": unity["unity"]}
-    samples = {kind: fast[1 if kind in ("hr", "hs") else 3]["samples"][kind]
+    samples = {kind: fast[1 if kind in ("hr", "hs") else 2]["samples"][kind]
                for kind in ranges}
-    reference = {kind: slow[1 if kind in ("hr", "hs") else 3]["samples"][kind]
+    reference = {kind: slow[1 if kind in ("hr", "hs") else 2]["samples"][kind]
                  for kind in ranges}
     return {"settling_error_pct": settling_error(samples, reference, ranges)}
 
@@ -263,7 +263,7 @@ def noise_figures(text, spectrum_path):
 def main(argv):
     if len(argv) < 2:
         raise MeasureError("usage: measure.py channel|ratio|mismatch|"
-                           "linearity ROWS|settling|noise")
+                           "linearity ROWS|settling")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
@@ -278,8 +278,6 @@ def main(argv):
         figures = linearity_figures(text, int(argv[2]))
     elif bench == "settling":
         figures = settling_figures(text)
-    elif bench == "noise":
-        figures = noise_figures(text, os.path.join(folder, "noise.txt"))
     else:
         raise MeasureError(f"unknown bench {bench}")
     for name, value in figures.items():

@@ -19,10 +19,10 @@ xls     vdda vss in ls lsg lsgb                         hold_cell
 * The NMOS is narrow and long because its subthreshold current from in sets
 * the droop of a low held level at fast_hot. Both devices are kept small for
 * a pedestal of a few mV.
-xsn     in      gate    held    vss     sg13_hv_nmos w=0.5u l=1u
-xsp     in      gateb   held    vdda    sg13_hv_pmos w=1u   l=0.5u
+xsn     in      gate    held    vss     sg13_hv_nmos w=0.5u l=1u             $ narrow and long for low droop at fast_hot
+xsp     in      gateb   held    vdda    sg13_hv_pmos w=1u   l=0.5u           $ small for a few mV of pedestal
 
 * hold capacitor, 1 pF
-xch     held    vss                     cap_cmim     w=25.77u l=25.77u
+xch     held    vss                     cap_cmim     w=25.77u l=25.77u       $ 1 pF, kT/C of 64 uV
 
 .ends hold_cell

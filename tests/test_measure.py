@@ -247,10 +247,10 @@ def test_rows_missing_row_fails():
 
 
 def settling_case(errors):
-    """Fast and slow runs of a high row (1) and a unity row (3); errors adds
+    """Fast and slow runs of a high row (1) and a unity row (2); errors adds
     volts to the fast run's samples."""
     rows = {1: {"hr": 1.7, "hs": 2.2, "lr": 1.71, "ls": 1.70},
-            3: {"hr": 1.7, "hs": 1.9, "lr": 1.71, "ls": 0.31}}
+            2: {"hr": 1.7, "hs": 1.9, "lr": 1.71, "ls": 0.31}}
     lines = []
     for run in ("fast", "slow"):
         for row, samples in rows.items():
@@ -264,8 +264,8 @@ def settling_case(errors):
 
 def test_settling_from_runs_both_orders():
     # 1 mV on hr against the 500 mV high output, 0.7 mV on ls against 1.4 V
-    first = settling_case({("hr", 1): 0.001, ("ls", 3): 0.0007})
-    second = settling_case({("hr", 1): 0.0005, ("ls", 3): 0.0014})
+    first = settling_case({("hr", 1): 0.001, ("ls", 2): 0.0007})
+    second = settling_case({("hr", 1): 0.0005, ("ls", 2): 0.0014})
     assert measure.settling_figures(first)["settling_error_pct"] == pytest.approx(0.2, rel=1e-3)
     assert measure.settling_figures(second)["settling_error_pct"] == pytest.approx(0.1, rel=1e-3)
 
@@ -280,3 +280,32 @@ def test_linearity_from_rows():
     figures = measure.linearity_figures("\n".join(lines), 8)
     assert figures["unity_swing_v"] == pytest.approx(0.6)
     assert 0.5 < figures["unity_error_pct"] < 1.0
+
+
+# ----------------------------------------------------------------------------
+# Deck expansion for the noise bench
+# ----------------------------------------------------------------------------
+
+import noise  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+
+def test_expand_inlines_and_substitutes():
+    text = noise.expand(os.path.join(CASES, "expand", "top.sp"), ROOT)
+    assert text.splitlines() == ["* top.sp   expansion case",
+                                 "r1 a b 1k",
+                                 f'.model logic d_cosim(simulation="{ROOT}/build/x.so")',
+                                 ".end"]
+
+
+def test_expand_missing_include_fails():
+    with pytest.raises(OSError):
+        noise.expand(os.path.join(CASES, "expand", "broken.sp"), ROOT)
+
+
+def test_deck_puts_header_first():
+    text = noise.deck(os.path.join(CASES, "expand", "top.sp"), ROOT, "/h.spice", "/c.spice",
+                      ".param fd_level = 2.5\n")
+    assert text.splitlines()[:5] == ["* top.sp   expansion case", ".include /h.spice",
+                                     ".include /c.spice", ".param fd_level = 2.5", "r1 a b 1k"]

@@ -1,4 +1,6 @@
+* ============================================================================
 * channel.sp   dark row and saturating packet through the whole channel
+* ============================================================================
 
 * rows: flush, priming, dark, priming, five times the high range's full scale
 .param tclk = 100n

@@ -1,4 +1,6 @@
+* ============================================================================
 * hold_droop.sp   hold bank droop, pedestal and PGA settling
+* ============================================================================
 
 * ============================================================================
 * Rig: column source, PGA and hold bank

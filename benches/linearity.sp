@@ -1,4 +1,6 @@
+* ============================================================================
 * linearity.sp   unity output against the probed fd step
+* ============================================================================
 
 * rows: flush, then packets rising to beyond the unity range's 0.7 V at fd
 .param tclk = 100n

@@ -233,11 +233,11 @@ def settling_figures(text):
 
 def noise_figures(text, spectrum_path):
     """Output noise of the held channel through double sampling, referred
-    to electrons by the transient's own conversion gain at the hold bank.
-    The operating point and the fd-to-hold gain must first agree with the
-    transient."""
+    to fd by the fd-to-hold gain at the operating point and to electrons by
+    the fd capacitance of the same analysis. The operating point and the
+    gain must first agree with the transient."""
     f = read_figures(text, ["cds_interval_us", "packet_e", "az_col_v",
-                            "op_col_v", "ac_gain"])
+                            "op_col_v", "ac_gain", "fd_cap_ff"])
     rows = row_figures(text, "row", [1, 2])
     dark, signal = rows[1], rows[2]
     packet = signal["high"] - dark["high"]
@@ -251,13 +251,15 @@ def noise_figures(text, spectrum_path):
     if abs(f["ac_gain"] - transient_gain) > 0.10 * transient_gain:
         raise MeasureError("fd-to-hold gain %.3g against %.3g in the "
                            "transient" % (f["ac_gain"], transient_gain))
+    if f["fd_cap_ff"] <= 0:
+        raise MeasureError("fd capacitance is not positive")
     frequencies, densities = read_spectrum(spectrum_path)
     rms = cds_noise(frequencies, densities, f["cds_interval_us"] * 1e-6)
-    volts_per_electron = packet / f["packet_e"]
-    return {"noise_e": rms / volts_per_electron,
-            "noise_hold_uv": rms * 1e6,
-            "hold_per_e_uv": volts_per_electron * 1e6,
-            "high_gain": transient_gain}
+    fd_rms = rms / f["ac_gain"]
+    return {"noise_e": fd_rms * f["fd_cap_ff"] * 1e-15 / ELECTRON_CHARGE,
+            "noise_fd_uv": fd_rms * 1e6,
+            "high_gain": transient_gain,
+            "hold_per_e_uv": packet / f["packet_e"] * 1e6}
 
 
 def main(argv):

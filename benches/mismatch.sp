@@ -1,4 +1,6 @@
+* ============================================================================
 * mismatch.sp   high-range dark output and gain, one sample a run
+* ============================================================================
 
 * rows: flush, dark, 200 e-
 .param tclk = 100n

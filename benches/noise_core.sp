@@ -1,4 +1,6 @@
+* ============================================================================
 * noise_core.sp   core held in the high-range signal state for .noise
+* ============================================================================
 
 * benches/noise.py sets fd_level to the transient's fd before the loop opens.
 
@@ -49,7 +51,9 @@ let vop = v(col)
 echo op_col_v = $&vop
 ac lin 1 10k 10k
 let gain = mag(v(hs)) / mag(v(xcore.xpix.fd))
+let cfd  = 1e15 / (2 * pi * 10k * mag(v(xcore.xpix.fd)))
 echo ac_gain = $&gain
+echo fd_cap_ff = $&cfd
 noise v(hs) ifd dec 20 10 1g
 setplot noise1
 wrdata noise.txt onoise_spectrum

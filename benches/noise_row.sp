@@ -1,9 +1,11 @@
+* ============================================================================
 * noise_row.sp   transient references for the noise bench
+* ============================================================================
 
-* rows: flush, dark, 200 e-
+* rows: flush, dark, 50 e-
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 0  q2 = 200  q3 = 0
+.param q0 = 2000  q1 = 0  q2 = 50   q3 = 0
 .param q4 = 0     q5 = 0  q6 = 0    q7 = 0
 
 .include $ROOT/benches/rig.inc
@@ -26,6 +28,6 @@ let interval_us = (thss - thrs) * 1e6
 echo az_col_v = $&vaz
 echo az_fd_v = $&vfdaz
 echo cds_interval_us = $&interval_us
-echo packet_e = 200
+echo packet_e = 50
 .endc
 .end

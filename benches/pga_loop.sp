@@ -1,4 +1,6 @@
+* ============================================================================
 * pga_loop.sp   column PGA loop gain in reset and amplify
+* ============================================================================
 
 * ============================================================================
 * Rig around one PGA, with its loop broken at inv for AC only

@@ -1,4 +1,6 @@
+* ============================================================================
 * power.sp   power of every supply and reference over one row
+* ============================================================================
 
 * rows: priming, dark; power is averaged over the dark row
 .param tclk = 100n

@@ -1,4 +1,6 @@
+* ============================================================================
 * ratio.sp   high to unity gain for a 200 e- packet, dark subtracted
+* ============================================================================
 
 * rows: flush, priming, dark, priming, 200 e-
 .param tclk = 100n

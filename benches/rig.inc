@@ -15,19 +15,28 @@
 .param texp1  = {100*tclk}
 .param qe     = 1.602e-19
 .param vpin   = 2.0
+.param tramp  = 100n
 
 * supplies and references
-vvdda  vdda   0 {vdd}
-vvddd  vddd   0 {vddd}
-vvrst  vrst_s 0 2.5
+* Every source ramps up from zero, so the operating point is the trivial one
+* and the channel powers up in the transient. A full operating point of the
+* row testbench often failed on the open hold switches and the latches.
+vvdda  vdda   0 pwl(0 0 {tramp} {vdd})
+vvddd  vddd   0 pwl(0 0 {tramp} {vddd})
+vvrst  vrst_s 0 pwl(0 0 {tramp} 2.5)
 rvrst  vrst_s vrst 1k
-vvtg   vtg_s  0 2.7
+vvtg   vtg_s  0 pwl(0 0 {tramp} 2.7)
 rvtg   vtg_s  vtg 1k
-vvcm   vcm_s  0 1.7
+vvcm   vcm_s  0 pwl(0 0 {tramp} 1.7)
 rvcm   vcm_s  vcm 1k
-iiref  vdda   iref 5u
+iiref  vdda   iref pwl(0 0 {tramp} 5u)
 riref  iref   0 100meg
-vvpin  vpin_s 0 {vpin}
+
+* reference bypass, as on the chip's reference lines
+xbprst vrst   0 cap_cmim w=25.8u l=25.8u
+xbptg  vtg    0 cap_cmim w=25.8u l=25.8u
+xbpcm  vcm    0 cap_cmim w=25.8u l=25.8u
+vvpin  vpin_s 0 pwl(0 0 {tramp} {vpin})
 rvpin  vpin_s vpin 10k
 
 * clock, reset and start
@@ -35,7 +44,7 @@ vclk   clk_s   0 pulse(0 {vddd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk   clk_s   clk 1k
 vrstn  rstn_s  0 pwl(0 0 {2.2*tclk} 0 {2.2*tclk+2n} {vddd})
 rrstn  rstn_s  rst_n 1k
-vstart start_s 0 {vddd}
+vstart start_s 0 pwl(0 0 {tramp} {vddd})
 rstart start_s start 1k
 
 * sequencer and channel

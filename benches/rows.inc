@@ -27,7 +27,7 @@ while row < rows
   let tlr    = tstart + 26.9u * scale
   let tls    = tstart + 35.9u * scale
   let tbefore = tstart + 11.9u * scale
-  let tafter  = tstart + 15.0u * scale
+  let tafter  = tstart + 20.9u * scale
 
   * held samples, each read 0.5 us after it is taken
   unlet vhr vhs vlr vls

@@ -1,4 +1,6 @@
+* ============================================================================
 * settling.sp   held samples against the same rows four times slower
+* ============================================================================
 
 * rows: flush, high range near full scale, unity range near full scale
 .param tclk = 100n

@@ -38,7 +38,10 @@ and the bench or run that now covers it.
      - Transfer gate on its own vtg rail with its channel below fd. The
        bench photodiode is a pinned well (section 2, case 1).
      - transfer bench, 0, 200, 2,000 and 10,000 e- within 2 % after
-       dark and bright priming rows, at every corner.
+       dark and bright priming rows, at every corner. Unmet, listed as
+       pending: the 2,000 and 10,000 e- packets move within 0.5 %, but
+       an emptied pd keeps creeping under the gate and the small packets
+       miss by 8 to 13 %.
    * - 3
      - No operating point for the noise analysis. fd and inn float in
        the high-range state, so .op puts the column at a rail.
@@ -58,8 +61,12 @@ and the bench or run that now covers it.
    * - 5
      - Idle pixels hung caz on the column (200 fF each).
      - major
-     - An unselected pixel keeps fb open.
-     - idle_column bench, at most 3 fF a pixel at every corner.
+     - An unselected pixel keeps az open, so caz is off the line. The
+       plan's fb-open idle state was found in simulation to let M2 drive
+       a column below about 1.7 V (1.55 uA a pixel at 1.5 V), so fb stays
+       closed in idle and the fb and az switches are minimum devices.
+     - idle_column bench, at most 3 fF and 0.01 uA a pixel at every
+       corner.
    * - 6
      - fd-to-column coupling had no budget. 0.15 fF latches the pixel.
      - major
@@ -104,7 +111,9 @@ on the shortest bench that shows it, where the part exists.
        collapses once empty, at a pinning level below the transfer gate's
        channel.
      - transfer bench with 0 and 200 e- after dark and after bright
-       priming rows.
+       priming rows. The lag of a linear diode is gone, and what remains
+       (15 to 26 e- after a bright row) comes from the 0.2 fF left on an
+       empty pd, listed as pending.
    * - 2
      - Gain ratio read with dark offsets in it. A true ratio of 9.0 can
        read 11.2 with a -5 mV unity offset.

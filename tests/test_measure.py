@@ -181,17 +181,23 @@ def noise_case():
 
 
 def test_noise_figures_case(tmp_path):
-    # 1 uV/rtHz white to 100 kHz, 9 us interval; 400 mV for 200 e- is
-    # 2 mV/e- at the hold node, over an fd step of 8 mV a gain of 50
+    # 1 uV/rtHz white to 100 kHz, 9 us interval, referred through a gain of
+    # 50.5 to an fd of 4 fF; 400 mV over an 8 mV fd step is a gain of 50
     path, frequencies = white_spectrum(tmp_path)
     figures = measure.noise_figures(noise_case(), path)
     rms = measure.cds_noise(frequencies, [1e-6] * len(frequencies), 9e-6)
-    assert figures["noise_e"] == pytest.approx(rms / 2e-3, rel=1e-6)
+    assert figures["noise_e"] == pytest.approx(rms / 50.5 * 4e-15 / 1.602176634e-19, rel=1e-6)
     assert figures["high_gain"] == pytest.approx(50, rel=1e-6)
     # white noise: integral of 4 sin^2(pi f T) is 2 f - sin(2 pi f T) / (pi T)
     def integral(f):
         return 2 * f - math.sin(2 * math.pi * f * 9e-6) / (math.pi * 9e-6)
     assert rms == pytest.approx(1e-6 * math.sqrt(integral(1e5) - integral(10)), rel=0.01)
+
+
+def test_noise_figures_missing_capacitance_fails(tmp_path):
+    path, _ = white_spectrum(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(noise_case().replace("fd_cap_ff = 4.0\n", ""), path)
 
 
 def test_noise_figures_bad_operating_point_fails(tmp_path):

@@ -40,7 +40,32 @@ Block notes are in doc/ (pga.rst, hold.rst, lvlshift.rst, sequencer.rst), the de
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run, `signoff run signoff/channel.toml`, on the schematic netlists with estimated wire loads (nothing is drawn or extracted yet). Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
+
+| Row | Limit | Figure (worst corner) | Met |
+|---|---|---|---|
+| Gain ratio, 200 e-, dark subtracted | at least 10 | 22.0 (slow_hot), 25.7 at best | yes |
+| Unity swing at fd, slow_cold | at least 0.7 V | 0.722 V | yes |
+| Unity linearity, slow_cold | at most 1 %FS | 0.074 %FS | yes |
+| Settling of the held samples, slow_hot | at most 0.5 % | 1.14 % | no |
+| High-range dark output, mismatch sigma at fd | at most 0.5 mV | 0.053 mV (30 samples) | yes |
+| High-range gain, mismatch sigma/mean | at most 0.08 | 0.0070 (30 samples) | yes |
+| High-range noise (estimate) | at most 3 e- rms | 3.85 e- (slow_hot), 2.2 at best | no |
+| Power per column, typical | at most 260 uW | 188 uW | yes |
+| Channel read errors, typical | 0 | 0 | yes |
+| Channel read errors, every corner and logic supply | 0 | 0 (10 runs) | yes |
+| Pixel OTA phase margin, unity gain | at least 60 deg | 91.0 deg (fast_cold) | yes |
+| PGA phase margin, worse phase | at least 60 deg | 78.6 deg (fast_hot) | yes |
+| Column at the end of the high reset | 1.6 V to vdda - 0.4 V | 2.518 to 2.577 V, 71 mV of room (slow_hot) | yes |
+| Range outputs of 200 e-, high and unity | positive | 348 mV and 15.7 mV | yes |
+| Transfer of 0 to 10,000 e- after priming | within 2 % | 7.8 to 25 % | no |
+| Column load of an idle pixel | at most 3 fF | 2.76 fF (slow_hot) | yes |
+| Current of an idle pixel into a 1.5 V column | at most 0.01 uA | 1.4e-4 uA (fast_hot) | yes |
+| Open-loop column tau, slow_hot | at most 1.2 us | 1.00 us | yes |
+| Hold droop over 30 us, fast_hot | at most 1 mV | 0.35 mV | yes |
+| Level shifter output errors, 1.08 and 1.32 V logic | 0 | 0 (10 runs) | yes |
+
+At the typical corner the channel bench reads a high-range dark output of 30.5 mV and a unity dark output of 1.2 mV, and a 2,500 e- packet clips the high range at 1.57 V and gives 0.224 V in the unity range. The model, the sequencer's own bench and its flow are not built yet, so their rows have no figure.
 
 Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
 

@@ -2,9 +2,9 @@
 # ============================================================================
 # noise.py   high-range noise: transient references, then .noise
 # ============================================================================
-"""The transient and the noise analysis run as two decks, because the row
-testbench has no DC operating point (open hold switches and the level
-shifters' latches) and its fallback, a transient operating point, leaves the
+"""The transient and the noise analysis run as two decks. The row testbench
+powers up from zero in its transient, so its operating point is not the
+held high-range state, and a transient operating point would leave the
 bench inductors open."""
 
 import os

@@ -20,7 +20,8 @@
 * supplies and references
 * Every source ramps up from zero, so the operating point is the trivial one
 * and the channel powers up in the transient. A full operating point of the
-* row testbench often failed on the open hold switches and the latches.
+* row testbench often failed, with the held nodes floating behind open
+* switches.
 vvdda  vdda   0 pwl(0 0 {tramp} {vdd})
 vvddd  vddd   0 pwl(0 0 {tramp} {vddd})
 vvrst  vrst_s 0 pwl(0 0 {tramp} 2.5)

@@ -15,8 +15,8 @@
 
 .subckt photodiode pd vss vpin
 
-xrpin   vpin    gate    vss             rppd         w=0.5u  l=20u
-xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=16u
+xrpin   vpin    gate    vss             rppd         w=0.5u  l=20u $ keeps the well gate quiet
+xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=16u $ 2.4 um2, about 10 fF when full
 +       as=1e-49 ad=1e-49 ps=1e-43 pd=1e-43
 
 .ends

@@ -41,7 +41,7 @@ and the bench or run that now covers it.
        dark and bright priming rows, at every corner. Unmet, listed as
        pending: the 2,000 and 10,000 e- packets move within 0.5 %, but
        an emptied pd keeps creeping under the gate and the small packets
-       miss by 8 to 13 %.
+       miss by 8 to 25 % (transfer bench, every corner, schematic).
    * - 3
      - No operating point for the noise analysis. fd and inn float in
        the high-range state, so .op puts the column at a rail.
@@ -62,8 +62,9 @@ and the bench or run that now covers it.
      - Idle pixels hung caz on the column (200 fF each).
      - major
      - An unselected pixel keeps az open, so caz is off the line. The
-       plan's fb-open idle state was found in simulation to let M2 drive
-       a column below about 1.7 V (1.55 uA a pixel at 1.5 V), so fb stays
+       plan's fb-open idle state let M2 drive a column below about 1.7 V
+       (1.55 uA a pixel at 1.5 V, idle_column bench, typical, schematic),
+       so fb stays
        closed in idle and the fb and az switches are minimum devices.
      - idle_column bench, at most 3 fF and 0.01 uA a pixel at every
        corner.
@@ -112,8 +113,8 @@ on the shortest bench that shows it, where the part exists.
        channel.
      - transfer bench with 0 and 200 e- after dark and after bright
        priming rows. The lag of a linear diode is gone, and what remains
-       (15 to 26 e- after a bright row) comes from the 0.2 fF left on an
-       empty pd, listed as pending.
+       (15 to 26 e- after a bright row, transfer bench, schematic) comes
+       from the 0.2 fF left on an empty pd, listed as pending.
    * - 2
      - Gain ratio read with dark offsets in it. A true ratio of 9.0 can
        read 11.2 with a -5 mV unity offset.

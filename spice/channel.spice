@@ -43,9 +43,9 @@ xllr   vddd vdda vss blr   ilr   lrg   lrgb  lvlshift
 xlls   vddd vdda vss bls   ils   lsg   lsgb  lvlshift
 
 * estimated wire loads on the switch gates
-xwsel  sel  vss cparasitic c=10f
-xwrstb rstb vss cparasitic c=10f
-xwazb  azb  vss cparasitic c=10f
-xwfbb  fbb  vss cparasitic c=10f
-xwtx   tx   vss cparasitic c=10f
+xwsel  sel  vss cparasitic c=10f                             $ gate line of a few um
+xwrstb rstb vss cparasitic c=10f                             $ gate line of a few um
+xwazb  azb  vss cparasitic c=10f                             $ gate line of a few um
+xwfbb  fbb  vss cparasitic c=10f                             $ gate line of a few um
+xwtx   tx   vss cparasitic c=10f                             $ gate line of a few um
 .ends channel

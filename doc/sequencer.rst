@@ -58,4 +58,5 @@ it cannot. tx opens at 14.0 us, so the high signal keeps its full 7 us to settle
 and start with sg13g2_buf_1 cells on vddd, passes them through an adc_bridge at
 vddd/2 into d_cosim, and returns the controls through a dac_bridge at vddd
 levels. Each bridge adds 1 ns, and the controls follow the analog clock edge by
-about 2.8 ns at the typical corner.
+about 2.8 ns at the typical corner (a one-row ngspice run of the sequencer
+with its kit input buffers, schematic).

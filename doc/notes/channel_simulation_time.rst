@@ -22,3 +22,5 @@ devices present ngspice cuts trtol from 7 to 1, so the steps around each
 edge stayed short. Setting xtrtol back to 7 with reltol at 1e-3 keeps the
 analog clock, its source impedance and its kit buffer, and brings a five-row
 bench to about 6 minutes at typical.
+
+The times are CPU seconds of single-thread ngspice runs of the channel bench, cut to 10 us, on the schematic netlists.

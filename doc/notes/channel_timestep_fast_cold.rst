@@ -10,3 +10,5 @@ a transient one. The references now carry 1 pF of kit capacitance, as a
 reference line on the chip does, and every source ramps up from zero in
 100 ns, so the operating point is the trivial one. The next whole run had
 no failed run.
+
+The failures and the clean rerun come from whole signoff runs of the channel on the schematic netlists.

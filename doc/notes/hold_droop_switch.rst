@@ -13,3 +13,5 @@ three samples drooped by less than 0.1 mV.
 
 The NMOS was made 0.5/1 um and the PMOS 1/0.5 um. Droop at fast_hot fell to
 0.35 mV and the pedestal to 3.3 mV, with no loss of settling.
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

@@ -19,3 +19,5 @@ output per electron read high, because a 50 e- packet is not fully moved
 by the bench photodiode, so the noise is referred to fd by the gain at the
 operating point and to electrons by the fd capacitance of the same
 analysis.
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

@@ -10,3 +10,5 @@ the deck never named ``pga``.
 The testbench now also holds an intact ``pga`` in reset with the same
 surroundings. It brings in the file, and its output level is the reference
 for rig_error_mv.
+
+The behaviour was seen in signoff sim runs of the pga_loop bench.

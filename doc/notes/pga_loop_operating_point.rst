@@ -22,3 +22,5 @@ PGA, which reads below 0.1 uV at every corner.
 The first slow_cold run also gave an amplify phase margin of 443 deg, since
 the continuous phase (cph) was one turn off at the crossover. The testbench
 now takes the wrapped phase at the crossover and places it in (-360, 0].
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

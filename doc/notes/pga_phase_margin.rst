@@ -16,3 +16,5 @@ The resistor was lengthened to 0.5/25 um (about 13 kohm), which puts the zero
 near 35 MHz, and fast_hot rose to 70.8 deg. The narrower hold switches chosen
 for droop add series resistance to the 1 pF load, and with both changes the
 worst corner is fast_hot at 78.6 deg.
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

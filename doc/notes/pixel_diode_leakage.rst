@@ -8,3 +8,5 @@ source junction. In the transfer run at typical every row then moved about
 above a real junction of that size. The junction is now modelled, where one
 is needed, by the drain or source area of an sg13_hv_nmos, whose PSP junction
 leaks a few fA.
+
+The figures come from the transfer bench at typical and from an operating point of the diode alone, both on the schematic netlists.

@@ -13,3 +13,5 @@ The raw conversion-gain run now reads 4.3 fF (37 uV/e-) open loop and 4.1 fF
 With the 1.4/0.5 um pair and the 0.15/1.2 um transfer gate the transfer bench
 reads 3.8 to 4.4 fF open loop over the corners (4.1 fF at typical), from the
 fd step of a 200 e- packet.
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

@@ -18,3 +18,5 @@ at 50 mV above vrst, so the drift only changes sign.
 
 Meeting 0.5 % against the slow reference needs less than about 12 fA net
 on fd at slow_hot. The row stays open and is listed as pending.
+
+The figures come from the whole signoff run of the channel and from a DC run of the reset PMOS and the transfer gate alone in ngspice at ss and 105 C, both on the schematic netlists.

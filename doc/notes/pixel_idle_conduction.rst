@@ -16,3 +16,5 @@ its whole channel on the column, so it became a minimum device (0.15/0.4 um,
 -0.9 fF), the az switch likewise, and M3 and M4 use two fingers with a shared
 drain. The bench now reads 2.52 to 2.76 fF over the corners, taking the worst
 of the column at 1.5, 2.0 and 2.8 V.
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

@@ -14,3 +14,5 @@ mirror left M4 with 0.5 V, at the edge of saturation. The mirror is now
 1.4/0.5 um (0.7 um2). The bench reads 21.8 (slow_hot, fd 2.5 V) to 39.1
 (fast_cold, fd 1.8 V), and 28.0 and 35.7 at typical. The 1/f noise of the
 smaller pair must be checked on the noise bench.
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

@@ -13,3 +13,5 @@ and 9,886 e- at the two steps.
 The sign-off configuration later moved to reltol=1e-3. At that tolerance an
 empty row read 39 e- instead of 10 e-, so the transfer bench sets its own
 reltol=1e-4.
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

@@ -79,3 +79,5 @@ conclusion.
 Meeting 2% needs a photodiode whose capacitance vanishes once it is empty,
 which a lumped node with a MOS overlap on it cannot show, or a row with a
 refill of pd before each transfer. Neither is part of this build.
+
+The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.

@@ -16,3 +16,5 @@ The nodes are now listed as ``[start rst_n clk]`` and
 ``[ls lr hs hr prst tx fb az rst sel]``, which is the order of the concatenations
 ``{start, rst_n, clk}`` and ``{ls, ..., sel}``. The rerun gives every edge at its
 planned time.
+
+The edges were read from a one-row run of the co-simulated sequencer in ngspice, before any analog block was attached.

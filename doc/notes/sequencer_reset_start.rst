@@ -14,3 +14,5 @@ and loads the idle state.
 No change was made to the logic. A testbench must hold rst_n low across at
 least one rising clock edge, or drive it high and then low, before the analog
 blocks rely on the idle state.
+
+The output levels were read from a one-row run of the co-simulated sequencer in ngspice, before any analog block was attached.

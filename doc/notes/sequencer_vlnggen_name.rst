@@ -12,3 +12,5 @@ The Makefile now copies ``rtl/sequencer_cosim.sv`` into ``build/cosim`` as
 ``build/cosim/sequencer_cosim.so``. Verilator parses the copy as
 SystemVerilog, its default language. vlnggen also exits with status 0 when
 Verilator fails, so the recipe ends by testing that the library exists.
+
+The behaviour was seen in `make cosim` runs of ngspice vlnggen.

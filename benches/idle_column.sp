@@ -2,7 +2,7 @@
 * idle_column.sp   column load of one unselected pixel
 * ============================================================================
 
-.param vrst=2.5 vtg=2.7
+.param vrst=2.45 vtg=2.7
 .option gmin=1e-15
 
 * ----------------------------------------------------------------------------
@@ -28,11 +28,13 @@ rtail   tails   coltail 1k
 * to the column and cannot drive it.
 
 vsel    sels    0       0
+vrstn   rsts    0       {vdd}
 vrstb   rstbs   0       0
 vfbb    fbbs    0       0
 vazb    azbs    0       {vdd}
 vtx     txs     0       0
 rsel    sels    sel     2k
+rrstn   rsts    rst     2k
 rrstb   rstbs   rstb    2k
 rfbb    fbbs    fbb     2k
 razb    azbs    azb     2k
@@ -47,7 +49,7 @@ rtx     txs     tx      3k
 vcolp   drivep  0       dc 2.8 ac 1
 rcolp   drivep  colp    10k
 xcolp   colp    0       cap_cmim     w=30.5u l=30.5u
-xpix    vdda    0       vrst    pd      colp    coltail sel     tx      rstb    fbb     azb     pixel
+xpix    vdda    0       vrst    pd      colp    coltail sel     tx      rst     rstb    fbb     azb     pixel
 cpd     pd      0       10f
 
 * caz floats behind the open az switch, so a bench-only inductor holds its

@@ -2,17 +2,17 @@
 * linearity.sp   unity output against the probed fd step
 * ============================================================================
 
-* rows: flush, then packets rising to beyond the unity range's 0.7 V at fd
+* rows: flush, then packets rising to the unity range's full scale
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 0      q2 = 2700   q3 = 5300
-.param q4 = 8000  q5 = 10700  q6 = 13400  q7 = 16500
+.param q0 = 2000  q1 = 0      q2 = 1750   q3 = 3500
+.param q4 = 5250  q5 = 7000   q6 = 8750   q7 = 10500
 
-.include $ROOT/benches/rig.inc
+.include $ROOT/benches/core_rig.inc
 
 .control
 set num_threads=1
-tran 20n 324u
+tran 20n 324u 0 200n
 let rows = 8
 set run = row
 .include $ROOT/benches/rows.inc

@@ -120,21 +120,115 @@ def line_fit(steps, outputs):
     return 100 * worst / span, max(steps) - min(steps)
 
 
-def settling_error(samples, reference, ranges):
-    """Worst error of each held sample against the slow run, in percent of
-    its own range's output. samples and reference map sample names to
-    volts, ranges maps each sample name to its range's output."""
-    worst = None
-    for name, value in samples.items():
-        if name not in reference or name not in ranges:
-            raise MeasureError(f"no reference for {name}")
-        if ranges[name] <= 0:
-            raise MeasureError(f"range output of {name} is not positive")
-        error = 100 * abs(value - reference[name]) / ranges[name]
-        worst = error if worst is None else max(worst, error)
-    if worst is None:
-        raise MeasureError("no samples")
-    return worst
+def read_waveforms(path, names):
+    """Columns of ngspice's wrdata, one time and one value column for each
+    named vector, as a list of times and a dict of value lists."""
+    times, values = [], {name: [] for name in names}
+    with open(path) as data:
+        for number, line in enumerate(data, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: expected {2 * len(names)} columns")
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            if times and numbers[0] <= times[-1]:
+                continue
+            times.append(numbers[0])
+            for index, name in enumerate(names):
+                values[name].append(numbers[2 * index + 1])
+    if len(times) < 10:
+        raise MeasureError(f"{path}: too few points")
+    return times, values
+
+
+def solve3(matrix, vector):
+    """Gaussian elimination with pivoting for the 3 x 3 normal equations."""
+    rows = [list(matrix[k]) + [vector[k]] for k in range(3)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda k: abs(rows[k][column]))
+        if rows[pivot][column] == 0:
+            raise MeasureError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for k in range(column + 1, 3):
+            factor = rows[k][column] / rows[column][column]
+            rows[k] = [a - factor * b for a, b in zip(rows[k], rows[column])]
+    solution = [0.0] * 3
+    for k in (2, 1, 0):
+        solution[k] = (rows[k][3] - sum(rows[k][j] * solution[j]
+                                        for j in range(k + 1, 3))) / rows[k][k]
+    return solution
+
+
+def exponential_tail(times, values, start, hold):
+    """Fits v = final + drift (t - hold) + step exp(-(t - start) / tau) to
+    the samples from start to hold, over a grid of tau with the other three
+    terms by least squares. Returns the exponential left at the hold
+    instant, tau and the drift in V/s."""
+    if hold <= start:
+        raise MeasureError(f"hold at {hold:.4g} s is not after the window start {start:.4g} s")
+    inside = [k for k, t in enumerate(times) if start <= t <= hold]
+    if len(inside) < 20:
+        raise MeasureError("fewer than 20 samples in the settling window")
+    if inside[0] == 0 or inside[-1] == len(times) - 1:
+        raise MeasureError("the settling window runs off the waveform")
+
+    # The simulator's steps crowd round the edges, so the window is resampled
+    # on an even grid before the fit, which would otherwise weigh the edge.
+    count = 400
+    window = []
+    index = inside[0] - 1
+    for step in range(count + 1):
+        time = start + (hold - start) * step / count
+        while times[index + 1] < time:
+            index += 1
+        share = (time - times[index]) / (times[index + 1] - times[index])
+        window.append((time, values[index] + share * (values[index + 1] - values[index])))
+
+    span = hold - start
+    spacing = span / count
+
+    def fit(tau):
+        basis = [(1.0, t - hold, math.exp(-(t - start) / tau)) for t, _ in window]
+        normal = [[sum(b[i] * b[j] for b in basis) for j in range(3)] for i in range(3)]
+        right = [sum(b[i] * v for b, (_, v) in zip(basis, window)) for i in range(3)]
+        final, drift, step = solve3(normal, right)
+        residual = sum((v - final - drift * b[1] - step * b[2]) ** 2
+                       for b, (_, v) in zip(basis, window))
+        return residual, step * math.exp(-span / tau), tau, drift
+
+    # coarse grid of tau, then a golden-section search between the best
+    # point's neighbours, because the tail moves by span / tau times any
+    # error in tau
+    points = 60
+    grid = [2 * spacing * (span / 4 / (2 * spacing)) ** (k / points) for k in range(points + 1)]
+    results = []
+    for tau in grid:
+        try:
+            results.append(fit(tau))
+        except MeasureError:
+            results.append(None)
+    scored = [k for k, result in enumerate(results) if result is not None]
+    if not scored:
+        raise MeasureError("no fit")
+    centre = min(scored, key=lambda k: results[k][0])
+    low, high = grid[max(centre - 1, 0)], grid[min(centre + 1, points)]
+    best = results[centre]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        first = high - ratio * (high - low)
+        second = low + ratio * (high - low)
+        if fit(first)[0] < fit(second)[0]:
+            high = second
+        else:
+            low = first
+    refined = fit(0.5 * (low + high))
+    if refined[0] <= best[0]:
+        best = refined
+    return {"tail": best[1], "tau": best[2], "drift": best[3]}
 
 
 def cds_noise(frequencies, densities, interval):
@@ -218,36 +312,55 @@ def mismatch_figures(text, dark_row=1, signal_row=2):
     return {"high_gain": gain, "dark_fd_mv": 1000 * dark["high"] / gain}
 
 
-def settling_figures(text):
-    fast = row_figures(text, "fast", [1, 2])
-    slow = row_figures(text, "slow", [1, 2])
-    high, unity = slow[1], slow[2]
-    ranges = {"hr": high["high"], "hs": high["high"],
-              "lr": unity["unity"], "ls": unity["unity"]}
-    samples = {kind: fast[1 if kind in ("hr", "hs") else 2]["samples"][kind]
-               for kind in ranges}
-    reference = {kind: slow[1 if kind in ("hr", "hs") else 2]["samples"][kind]
-                 for kind in ranges}
-    return {"settling_error_pct": settling_error(samples, reference, ranges)}
+SETTLED_SAMPLES = ("hr", "hs", "lr", "ls")
 
 
-def noise_figures(text, spectrum_path):
+def settling_figures(text, waveform_path):
+    """Remaining exponential error of each held sample at its hold instant,
+    in percent of its own range's output, with the drift over the window
+    fitted apart. The deck prints each window's start and hold instant and
+    writes the PGA output, which each hold capacitor tracks until then."""
+    rows = row_figures(text, "row", [1, 2])
+    ranges = {"hr": rows[1]["high"], "hs": rows[1]["high"],
+              "lr": rows[2]["unity"], "ls": rows[2]["unity"]}
+    instants = read_figures(text, [f"{edge}_{kind}" for kind in SETTLED_SAMPLES
+                                   for edge in ("start", "hold")])
+    times, values = read_waveforms(waveform_path, ["pout"])
+    figures, worst, drift = {}, None, None
+    for kind in SETTLED_SAMPLES:
+        if ranges[kind] <= 0:
+            raise MeasureError(f"range output of {kind} is not positive")
+        start, hold = instants[f"start_{kind}"], instants[f"hold_{kind}"]
+        fit = exponential_tail(times, values["pout"], start, hold)
+        error = 100 * abs(fit["tail"]) / ranges[kind]
+        moved = 100 * abs(fit["drift"]) * (hold - start) / ranges[kind]
+        figures[f"settling_{kind}_pct"] = error
+        figures[f"settling_{kind}_tau_us"] = fit["tau"] * 1e6
+        figures[f"drift_{kind}_pct"] = moved
+        worst = error if worst is None else max(worst, error)
+        drift = moved if drift is None else max(drift, moved)
+    figures["settling_error_pct"] = worst
+    figures["settling_drift_pct"] = drift
+    return figures
+
+
+def noise_figures(text, spectrum_path, dark_row=2, signal_row=3):
     """Output noise of the held channel through double sampling, referred
     to fd by the fd-to-hold gain at the operating point and to electrons by
     the fd capacitance of the same analysis. The operating point and the
     gain must first agree with the transient."""
-    f = read_figures(text, ["cds_interval_us", "packet_e", "az_col_v",
+    f = read_figures(text, ["cds_interval_us", "packet_e", "held_col_v",
                             "op_col_v", "ac_gain", "fd_cap_ff"])
-    rows = row_figures(text, "row", [1, 2])
-    dark, signal = rows[1], rows[2]
+    rows = row_figures(text, "row", [dark_row, signal_row])
+    dark, signal = rows[dark_row], rows[signal_row]
     packet = signal["high"] - dark["high"]
     step = signal["transfer"] - dark["transfer"]
     if packet <= 0 or step <= 0 or f["packet_e"] <= 0:
         raise MeasureError("the packet gave no high-range output")
     transient_gain = packet / step
-    if abs(f["op_col_v"] - f["az_col_v"]) > 0.020:
+    if abs(f["op_col_v"] - f["held_col_v"]) > 0.020:
         raise MeasureError("operating point: column %.4f V against %.4f V "
-                           "in the transient" % (f["op_col_v"], f["az_col_v"]))
+                           "in the transient" % (f["op_col_v"], f["held_col_v"]))
     if abs(f["ac_gain"] - transient_gain) > 0.10 * transient_gain:
         raise MeasureError("fd-to-hold gain %.3g against %.3g in the "
                            "transient" % (f["ac_gain"], transient_gain))
@@ -258,6 +371,7 @@ def noise_figures(text, spectrum_path):
     fd_rms = rms / f["ac_gain"]
     return {"noise_e": fd_rms * f["fd_cap_ff"] * 1e-15 / ELECTRON_CHARGE,
             "noise_fd_uv": fd_rms * 1e6,
+            "fd_cap_ff": f["fd_cap_ff"],
             "high_gain": transient_gain,
             "hold_per_e_uv": packet / f["packet_e"] * 1e6}
 
@@ -279,7 +393,7 @@ def main(argv):
     elif bench == "linearity":
         figures = linearity_figures(text, int(argv[2]))
     elif bench == "settling":
-        figures = settling_figures(text)
+        figures = settling_figures(text, os.path.join(folder, "settling.txt"))
     else:
         raise MeasureError(f"unknown bench {bench}")
     for name, value in figures.items():

@@ -67,9 +67,10 @@ def main():
 
     rows = run(deck(os.path.join(benches, "noise_row.sp"), root, header, netlist),
                "noise_row", folder)
-    level = measure.read_figures(rows, ["az_fd_v"])["az_fd_v"]
+    held = measure.read_figures(rows, ["held_fd_v", "held_inn_v"])
     core = run(deck(os.path.join(benches, "noise_core.sp"), root, header, netlist,
-                    f".param fd_level = {level:.6f}\n"),
+                    f".param fd_level = {held['held_fd_v']:.6f}\n"
+                    f".param inn_level = {held['held_inn_v']:.6f}\n"),
                "noise_core", folder)
     for name, value in measure.noise_figures(rows + core,
                                              os.path.join(folder, "noise.txt")).items():

@@ -2,7 +2,8 @@
 * noise_core.sp   core held in the high-range signal state for .noise
 * ============================================================================
 
-* benches/noise.py sets fd_level to the transient's fd before the loop opens.
+* benches/noise.py sets fd_level and inn_level to the transient's held state
+* of a dark row, just before its reference is held.
 
 .param vpin = 2.0
 
@@ -13,6 +14,8 @@
 vvdda  vdda    0 {vdd}
 vvfd   vfd_s   0 {fd_level}
 rvfd   vfd_s   vfd 1k
+vvinn  vinn_s  0 {inn_level}
+rvinn  vinn_s  vinn 1k
 vvcm   vcm_s   0 1.7
 rvcm   vcm_s   vcm 1k
 iiref  vdda    iref 5u
@@ -22,9 +25,9 @@ rvpin  vpin_s  vpin 10k
 vvhi   hi_s    0 {vdd}
 rvhi   hi_s    hi 1k
 
-* core: sel, fb off, az on, PGA reset off, hs tracking
+* core: sel, reset and fb off, az on, PGA reset off, hs tracking
 xcore vdda 0 vfd vcm iref pd col pout hr hs lr ls
-+     hi 0 hi hi 0 0 hi 0 hi hi 0 0 hi 0 hi core
++     hi 0 0 hi hi 0 0 hi 0 hi hi 0 0 hi 0 hi core
 xcol  col 0 cap_cmim w=25.8u l=25.8u
 xpd   pd 0 vpin photodiode
 
@@ -32,7 +35,7 @@ xpd   pd 0 vpin photodiode
 * the operating point and pass nothing in band. At 1 TH their resonances with
 * fd and caz lie below the sweep.
 lfd    vfd  xcore.xpix.fd  1t
-linn   col  xcore.xpix.inn 1t
+linn   vinn xcore.xpix.inn 1t
 linv   pout xcore.xpga.inv 1t
 
 * The held nodes behind open switches would leave the operating point

@@ -2,32 +2,38 @@
 * noise_row.sp   transient references for the noise bench
 * ============================================================================
 
-* rows: flush, dark, 50 e-
+* rows: flush, priming, dark, 200 e-
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 0  q2 = 50   q3 = 0
+.param q0 = 2000  q1 = 0  q2 = 0    q3 = 200
 .param q4 = 0     q5 = 0  q6 = 0    q7 = 0
 
-.include $ROOT/benches/rig.inc
+.include $ROOT/benches/core_rig.inc
+
+.save v(xcore.xpix.inn)
 
 .control
 set num_threads=1
-tran 20n 124u
-let rows = 3
+tran 20n 164u 0 200n
+let rows = 4
 set run = row
 .include $ROOT/benches/rows.inc
 
-* column and fd before the loop opens, double-sampling interval
-unlet vaz vfdaz thrs thss
-let taz = tfirst + 4.9u
-meas tran vaz   find v(col) at=$&taz > /dev/null
-meas tran vfdaz find v(xch.xcore.xpix.fd) at=$&taz > /dev/null
-meas tran thrs  when v(xch.hrg)=1.5 fall=1 > /dev/null
-meas tran thss  when v(xch.hsg)=1.5 fall=1 > /dev/null
+* held state of the dark row just before its reference is held, and the
+* double-sampling interval
+unlet tdark vcolh vfdh vinnh thrs thss
+meas tran tdark when v(sel)=1.5 rise=3 > /dev/null
+let theld = tdark + 11.9u
+meas tran vcolh find v(col) at=$&theld > /dev/null
+meas tran vfdh  find v(xcore.xpix.fd) at=$&theld > /dev/null
+meas tran vinnh find v(xcore.xpix.inn) at=$&theld > /dev/null
+meas tran thrs  when v(hrg)=1.5 fall=1 > /dev/null
+meas tran thss  when v(hsg)=1.5 fall=1 > /dev/null
 let interval_us = (thss - thrs) * 1e6
-echo az_col_v = $&vaz
-echo az_fd_v = $&vfdaz
+echo held_col_v = $&vcolh
+echo held_fd_v = $&vfdh
+echo held_inn_v = $&vinnh
 echo cds_interval_us = $&interval_us
-echo packet_e = 50
+echo packet_e = 200
 .endc
 .end

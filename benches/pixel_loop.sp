@@ -2,7 +2,7 @@
 * pixel_loop.sp   pixel OTA loop gain in unity-gain feedback
 * ============================================================================
 
-.param vrst=2.5 vtg=2.7
+.param vrst=2.45 vtg=2.7
 .option gmin=1e-15
 
 * ----------------------------------------------------------------------------
@@ -23,11 +23,13 @@ xbias   vdda    0       iref    coltail vbn     vbc     colbias
 * ----------------------------------------------------------------------------
 
 vsel    sels    0       {vdd}
+vrstn   rsts    0       {vdd}
 vrstb   rstbs   0       0
 vfbb    fbbs    0       0
 vazb    azbs    0       {vdd}
 vtx     txs     0       0
 rsel    sels    sel     2k
+rrstn   rsts    rst     2k
 rrstb   rstbs   rstb    2k
 rfbb    fbbs    fbb     2k
 razb    azbs    azb     2k
@@ -39,7 +41,7 @@ rtx     txs     tx      3k
 
 * The column carries 1 pF of unselected pixels and the 400 fF PGA input
 * capacitor.
-xpix    vdda    0       vrst    pd      col     coltail sel     tx      rstb    fbb     azb     pixel
+xpix    vdda    0       vrst    pd      col     coltail sel     tx      rst     rstb    fbb     azb     pixel
 xcol    col     0       cap_cmim     w=30.5u l=30.5u
 cpd     pd      0       10f
 

@@ -10,15 +10,15 @@
 
 .include $ROOT/benches/rig.inc
 
-.save v(xch.sel) v(vdda) v(vddd) v(vrst_s) v(vtg_s) v(vcm_s)
+.save v(sel) v(vdda) v(vddd) v(vrst_s) v(vtg_s) v(vcm_s)
 + i(vvdda) i(vvddd) i(vvrst) i(vvtg) i(vvcm)
 
 .control
 set num_threads=1
 tran 20n 84u
 unlet tfirst tsecond
-meas tran tfirst  when v(xch.sel)=1.5 rise=1
-meas tran tsecond when v(xch.sel)=1.5 rise=2
+meas tran tfirst  when v(sel)=1.5 rise=1
+meas tran tsecond when v(sel)=1.5 rise=2
 let tend = tsecond + 40u
 
 * the reference current is drawn from vdda, so vvdda carries it

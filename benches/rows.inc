@@ -10,8 +10,8 @@
 
 unlet tfirst
 unlet tsecond
-meas tran tfirst  when v(xch.sel)=1.5 rise=1 > /dev/null
-meas tran tsecond when v(xch.sel)=1.5 rise=2 > /dev/null
+meas tran tfirst  when v(sel)=1.5 rise=1 > /dev/null
+meas tran tsecond when v(sel)=1.5 rise=2 > /dev/null
 let scale = (tsecond - tfirst) / 40u
 
 let row = 0
@@ -19,7 +19,7 @@ while row < rows
   let rise = row + 1
   set r = "$&row"
   unlet tstart
-  meas tran tstart when v(xch.sel)=1.5 rise=$&rise > /dev/null
+  meas tran tstart when v(sel)=1.5 rise=$&rise > /dev/null
   let thr    = tstart + 12.0u * scale + 0.5u
   let ths    = tstart + 21.0u * scale + 0.5u
   let tlrs   = tstart + 27.0u * scale + 0.5u
@@ -38,10 +38,10 @@ while row < rows
 
   * fd across the transfer and across the unity reset
   unlet vfdb vfda vfdl vfds vcol
-  meas tran vfdb find v(xch.xcore.xpix.fd) at=$&tbefore > /dev/null
-  meas tran vfda find v(xch.xcore.xpix.fd) at=$&tafter > /dev/null
-  meas tran vfdl find v(xch.xcore.xpix.fd) at=$&tlr > /dev/null
-  meas tran vfds find v(xch.xcore.xpix.fd) at=$&tls > /dev/null
+  meas tran vfdb find v(xcore.xpix.fd) at=$&tbefore > /dev/null
+  meas tran vfda find v(xcore.xpix.fd) at=$&tafter > /dev/null
+  meas tran vfdl find v(xcore.xpix.fd) at=$&tlr > /dev/null
+  meas tran vfds find v(xcore.xpix.fd) at=$&tls > /dev/null
   meas tran vcol find v(col) at=$&tbefore > /dev/null
 
   echo {$run}_hr_$r = $&vhr

@@ -1,25 +1,27 @@
 * ============================================================================
-* settling.sp   held samples against the same rows four times slower
+* settling.sp   held samples against their own exponential tails
 * ============================================================================
 
 * rows: flush, high range near full scale, unity range near full scale
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 450  q2 = 10000  q3 = 0
-.param q4 = 0     q5 = 0    q6 = 0      q7 = 0
+.param q0 = 2000  q1 = 200  q2 = 6000  q3 = 0
+.param q4 = 0     q5 = 0    q6 = 0     q7 = 0
 
-.include $ROOT/benches/rig.inc
+.include $ROOT/benches/core_rig.inc
+
+.save v(lrg) v(lsg) v(pout)
 
 .control
 set num_threads=1
-tran 20n 124u
+tran 20n 124u 0 200n
 let rows = 3
-set run = fast
+set run = row
 .include $ROOT/benches/rows.inc
 
 * open-loop column after the transfer of the high packet
 unlet ttx vcol01 vcol1 vcol2 vcolend
-meas tran ttx when v(xch.tx)=1.35 fall=2 > /dev/null
+meas tran ttx when v(tx)=1.35 fall=2 > /dev/null
 let tcol01  = ttx + 0.1u
 let tcol1   = ttx + 1u
 let tcol2   = ttx + 2u
@@ -33,11 +35,32 @@ let tau_us = tau * 1e6
 echo col_after_tx_v = $&vcol01
 echo tau_us = $&tau_us
 
-alterparam tclk = 400n
-reset
-tran 80n 496u
-let rows = 3
-set run = slow
-.include $ROOT/benches/rows.inc
+* settling windows
+* Each window opens 0.1 us after the edge that starts the sample's last
+* step (PGA release, end of the fd reset) and closes when its hold gate
+* falls. The high signal's window opens 2 us after the transfer, once the
+* column has left the clip that the gate's feedthrough drives it into, so
+* that what is fitted is the exponential tail. The high samples are read
+* in row 1, the unity samples in row 2.
+unlet trow1 trow2 thold_hr thold_hs thold_lr thold_ls
+meas tran trow1 when v(sel)=1.5 rise=2 > /dev/null
+meas tran trow2 when v(sel)=1.5 rise=3 > /dev/null
+meas tran thold_hr when v(hrg)=1.5 fall=2 > /dev/null
+meas tran thold_hs when v(hsg)=1.5 fall=2 > /dev/null
+meas tran thold_lr when v(lrg)=1.5 fall=3 > /dev/null
+meas tran thold_ls when v(lsg)=1.5 fall=3 > /dev/null
+let start_hr = trow1 + 11.1u
+let start_hs = ttx + 2u
+let start_lr = trow2 + 26.1u
+let start_ls = trow2 + 29.1u
+echo start_hr = $&start_hr
+echo start_hs = $&start_hs
+echo start_lr = $&start_lr
+echo start_ls = $&start_ls
+echo hold_hr = $&thold_hr
+echo hold_hs = $&thold_hs
+echo hold_lr = $&thold_lr
+echo hold_ls = $&thold_ls
+wrdata settling.txt v(pout)
 .endc
 .end

@@ -4,7 +4,7 @@
 
 .include $ROOT/benches/photodiode.inc
 
-.param vrst=2.5 vtg=2.7 vpin=2.0
+.param vrst=2.45 vtg=2.7 vpin=2.0
 .param q=1.602e-19 texp=2u
 
 * The default gmin of 1 pS leaks about 2 mV/us off the floating fd and pd
@@ -37,6 +37,8 @@ xbias   vdda    0       iref    coltail vbn     vbc     colbias
 vsel    sels    0       pulse(0 {vdd} 0 5n 5n 35.995u 40u)
 vrstb   rstbs   rstb2   pulse(0 {vdd} 4u 5n 5n 32.095u 40u)
 vrstb2  rstb2   0       pulse(0 {-vdd} 27u 5n 5n 1.995u 40u)
+vrstn   rsts    rstn2   pulse({vdd} 0 4u 5n 5n 32.095u 40u)
+vrstn2  rstn2   0       pulse(0 {vdd} 27u 5n 5n 1.995u 40u)
 vazb    azbs    0       pulse(0 {vdd} 21u 5n 5n 15.095u 40u)
 vfbb    fbbs    fbb2    pulse(0 {vdd} 5u 5n 5n 16.095u 40u)
 vfbb2   fbb2    0       pulse(0 {vdd} 36u 5n 5n 3.99u 40u)
@@ -52,6 +54,7 @@ vflush  txs0    0       pulse(0 {vtg} 1u 5n 5n 1.995u 1)
 
 * The transfer gate driver has 2 kohm of its own and 1 kohm in the vtg rail.
 rsel    sels    sel     2k
+rrstn   rsts    rst     2k
 rrstb   rstbs   rstb    2k
 razb    azbs    azb     2k
 rfbb    fbbs    fbb     2k
@@ -63,7 +66,7 @@ rtx     txs     tx      3k
 
 * The column carries 1 pF of unselected pixels and the 400 fF PGA input
 * capacitor.
-xpix    vdda    0       vrst    pdgate  col     coltail sel     tx      rstb    fbb     azb     pixel
+xpix    vdda    0       vrst    pdgate  col     coltail sel     tx      rst     rstb    fbb     azb     pixel
 xcol    col     0       cap_cmim     w=30.5u l=30.5u
 
 * photodiode and its meter

@@ -4,9 +4,18 @@
 
 .subckt channel vdda vddd vss vrst vtg vcm iref pd col pout hr hs lr ls
 + c_sel c_rst c_az c_fb c_tx c_prst c_hr c_hs c_lr c_ls
-
+xper  vdda vddd vss vtg c_sel c_rst c_az c_fb c_tx c_prst c_hr c_hs c_lr c_ls
++     sel tx rst rstb fbb azb prst prstb hrg hrgb hsg hsgb lrg lrgb lsg lsgb periphery
 xcore vdda vss vrst vcm iref pd col pout hr hs lr ls
-+ sel tx rstb fbb azb prst prstb hrg hrgb hsg hsgb lrg lrgb lsg lsgb core
++     sel tx rst rstb fbb azb prst prstb hrg hrgb hsg hsgb lrg lrgb lsg lsgb core
+.ends channel
+
+* ----------------------------------------------------------------------------
+* Switch drivers
+* ----------------------------------------------------------------------------
+
+.subckt periphery vdda vddd vss vtg c_sel c_rst c_az c_fb c_tx c_prst c_hr c_hs c_lr c_ls
++ sel tx rst rstb fbb azb prst prstb hrg hrgb hsg hsgb lrg lrgb lsg lsgb
 
 * control buffers on vddd
 xbsel  bsel  c_sel  vddd vss sg13g2_buf_1
@@ -44,8 +53,9 @@ xlls   vddd vdda vss bls   ils   lsg   lsgb  lvlshift
 
 * estimated wire loads on the switch gates
 xwsel  sel  vss cparasitic c=10f                             $ gate line of a few um
+xwrst  rst  vss cparasitic c=10f                             $ gate line of a few um
 xwrstb rstb vss cparasitic c=10f                             $ gate line of a few um
 xwazb  azb  vss cparasitic c=10f                             $ gate line of a few um
 xwfbb  fbb  vss cparasitic c=10f                             $ gate line of a few um
 xwtx   tx   vss cparasitic c=10f                             $ gate line of a few um
-.ends channel
+.ends periphery

@@ -47,8 +47,12 @@ xms6    out     vbn     vss     vss     sg13_hv_nmos w=2u   l=2u             $ b
 * half plane above the reset-phase crossover and lifts its phase margin.
 xrz     o1      mil     vss             rppd         w=0.5u l=25u            $ 13 kohm, zero above the crossover
 
-* Miller capacitor, 600 fF
-xcc     mil     out                     cap_cmim     w=20u  l=20u            $ 600 fF, 60 deg or more in both phases
+* Miller capacitor, 600 fF as three units
+* The units are the 200 fF cap_cmim of C1 and C2, so the layout draws all six
+* capacitors from one unit.
+xcca    mil     out                     cap_cmim     w=11.5u l=11.5u         $ 200 fF unit, three give 60 deg or more in both phases
+xccb    mil     out                     cap_cmim     w=11.5u l=11.5u         $ 200 fF unit, matched to xcca
+xccc    mil     out                     cap_cmim     w=11.5u l=11.5u         $ 200 fF unit, matched to xcca
 
 .ends pga_ota
 

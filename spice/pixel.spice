@@ -2,46 +2,50 @@
 * pixel.spice   in-pixel 5T OTA with reset, transfer and feedback switches
 * ============================================================================
 
-* Bodies: NMOS on vss, PMOS on vdda (one shared n-well).
+* Bodies: NMOS on vss, PMOS on vdda, except the reset switch (own n-well).
 
-.subckt pixel vdda vss vrst pd out coltail sel tx rstb fbb azb
+.subckt pixel vdda vss vrst pd out coltail sel tx rst rstb fbb azb
 
 * input pair
-* L is 0.5 um, shorter than the 0.75 um of the noise plan, so the open-loop
-* gain stays inside 20 to 40 with fd anywhere from 1.8 to 2.5 V.
-xm1     mir     fd      tail    vss     sg13_hv_nmos w=1.4u  l=0.5u          $ 0.7 um2 for 1/f noise at 4 fF of fd
-xm2     out     inn     tail    vss     sg13_hv_nmos w=1.4u  l=0.5u          $ matched to M1
+* The pair's gate is about half of the open-loop fd capacitance, near the
+* flicker optimum. L is the shortest drawable, so that the pair's own output
+* conductance holds the open-loop gain near 28.
+xm1     mir     fd      tail    vss     sg13_hv_nmos w=2u    l=0.45u ng=2    $ 0.9 um2, flicker optimum at 2.3 fF of fd
+xm2     out     inn     tail    vss     sg13_hv_nmos w=2u    l=0.45u ng=2    $ matched to M1, drain shared by two fingers
 
 * mirror load, diode on the fd side
-* The low overdrive of the wide mirror keeps M4 saturated with the column at
-* 2.5 V and vdda at 3.0 V. Two fingers share one drain to halve its junction.
-xm3     mir     mir     vdda    vdda    sg13_hv_pmos w=2u    l=0.4u  ng=2    $ low overdrive keeps M4 saturated
-xm4     out     mir     vdda    vdda    sg13_hv_pmos w=2u    l=0.4u  ng=2    $ matched to M3, shared drain
+* Its gm is under half the pair's, so its flicker noise reaches fd divided
+* by four or more, while its overdrive of about 0.35 V keeps M4 saturated
+* with the column at vdda - 0.4 V. Two fingers share one drain to keep the
+* junction on the column small.
+xm3     mir     mir     vdda    vdda    sg13_hv_pmos w=1.2u  l=0.4u  ng=2    $ gm under half the pair's, saturated to vdda - 0.4 V
+xm4     out     mir     vdda    vdda    sg13_hv_pmos w=1.2u  l=0.4u  ng=2    $ matched to M3, shared drain
 
 * row select
 xm5     tail    sel     coltail vss     sg13_hv_nmos w=1.4u  l=0.5u          $ switch, small drop at 10 uA
 
-* fd capacitance
-* The MIM capacitor brings the open-loop fd capacitance to about 4 fF, so a
-* 10,000 e- packet leaves fd above the transfer gate channel potential.
-xcfd    fd      vss     cap_cmim     w=1.14u l=1.14u                         $ 2.1 fF, sets the open-loop fd capacitance
-
 * reset
-* A minimum device, because its channel charge lands on fd when rstb rises.
-* At 0.3/0.6 um it lifted fd about 190 mV above vrst, and the column with it.
-xmrst   fd      rstb    vrst    vdda    sg13_hv_pmos w=0.15u l=0.4u          $ minimum, least channel charge on fd
+* A CMOS pair, so the NMOS's falling gate takes back the charge that the
+* PMOS's rising gate puts on fd, and fd leaves reset within about 30 mV of
+* vrst. The PMOS sits in its own n-well at vrst, so its drain junction on
+* fd has almost no bias in the dark and leaks far less at 105 C than one in
+* the vdda well. The NMOS shares the transfer gate's drain diffusion.
+xmrst   fd      rstb    vrst    vrst    sg13_hv_pmos w=0.3u  l=0.4u          $ least drawable, least channel charge on fd
+xmrstn  fd      rst     vrst    vss     sg13_hv_nmos w=0.3u  l=0.45u         $ least drawable, cancels the PMOS's injection
++       as=0.102p ps=1.28u ad=0.051p pd=0.64u
 
 * transfer gate
-* The photodiode is the source, so there is no n+ source diffusion. The fd
-* side keeps the kit's own junction for a single finger.
-xmtx    fd      tx      pd      vss     sg13_hv_nmos w=0.15u l=1.2u          $ minimum width, little channel charge
-+       as=1e-49 ps=1e-43 ad=0.051p pd=0.98u
+* The photodiode is the source, so there is no n+ source diffusion. The
+* shortest drawable gate holds the least channel charge, which returns to
+* fd and pd when it opens. Half of the shared fd diffusion is its drain.
+xmtx    fd      tx      pd      vss     sg13_hv_nmos w=0.3u  l=0.45u         $ least drawable, least channel charge
++       as=1e-49 ps=1e-43 ad=0.051p pd=0.64u
 
 * feedback and auto-zero
 * Both switches hang on the column in the idle state (fb closed), so they are
-* minimum devices.
-xmfb    inn     fbb     out     vdda    sg13_hv_pmos w=0.15u l=0.4u          $ minimum, it hangs on the idle column
-xmaz    caz     azb     inn     vdda    sg13_hv_pmos w=0.15u l=0.4u          $ minimum, its injection lands on caz
+* the least that the kit draws.
+xmfb    inn     fbb     out     vdda    sg13_hv_pmos w=0.3u  l=0.4u          $ least drawable, it hangs on the idle column
+xmaz    caz     azb     inn     vdda    sg13_hv_pmos w=0.3u  l=0.4u          $ least drawable, its injection lands on caz
 
 * auto-zero capacitor, inverted NMOS, about 200 fF
 xmcaz   vss     caz     vss     vss     sg13_hv_nmos w=6.5u  l=6.5u          $ about 200 fF, small kT/C and droop

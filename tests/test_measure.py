@@ -100,23 +100,54 @@ def test_line_fit_too_few_fails():
 # Settling
 # ----------------------------------------------------------------------------
 
-def test_settling_picks_worst_in_either_order():
-    reference = {"hr": 1.0, "hs": 1.5}
-    ranges = {"hr": 0.5, "hs": 0.5}
-    first = measure.settling_error({"hr": 1.001, "hs": 1.5025}, reference, ranges)
-    second = measure.settling_error({"hr": 1.0025, "hs": 1.501}, reference, ranges)
-    assert first == pytest.approx(0.5)
-    assert second == pytest.approx(0.5)
+def exponential_and_ramp(step, tau, drift, final=1.5, start=0.0, hold=7e-6, points=351):
+    """The waveform runs 1 us past the window on each side, flat before it."""
+    spacing = (hold - start) / (points - 1)
+    times = [start - 1e-6 + spacing * k for k in range(points + int(2e-6 / spacing))]
+    values = [final + drift * (max(t, start) - hold) + step * math.exp(-(max(t, start) - start) / tau)
+              for t in times]
+    return times, values
 
 
-def test_settling_uses_own_range():
-    error = measure.settling_error({"lr": 1.002}, {"lr": 1.0}, {"lr": 0.2})
-    assert error == pytest.approx(1.0)
+def test_exponential_tail_known_answer():
+    # 50 mV step, tau 1.5 us, 2 mV/us of drift: 0.47 mV left at 7 us
+    times, values = exponential_and_ramp(0.05, 1.5e-6, 2e3)
+    fit = measure.exponential_tail(times, values, 0.0, 7e-6)
+    assert fit["tail"] == pytest.approx(0.05 * math.exp(-7 / 1.5), rel=0.05)
+    assert fit["tau"] == pytest.approx(1.5e-6, rel=0.05)
+    assert fit["drift"] == pytest.approx(2e3, rel=0.05)
 
 
-def test_settling_missing_reference_fails():
+def test_exponential_tail_keeps_sign_of_either_edge():
+    rising = measure.exponential_tail(*exponential_and_ramp(-0.05, 1.5e-6, -2e3), 0.0, 7e-6)
+    falling = measure.exponential_tail(*exponential_and_ramp(0.05, 1.5e-6, 2e3), 0.0, 7e-6)
+    assert rising["tail"] == pytest.approx(-falling["tail"], rel=0.05)
+    assert rising["tail"] < 0 < falling["tail"]
+
+
+def test_exponential_tail_drift_alone_is_settled():
+    times, values = exponential_and_ramp(0.0, 1.5e-6, 5e3)
+    fit = measure.exponential_tail(times, values, 0.0, 7e-6)
+    assert abs(fit["tail"]) < 1e-6
+    assert fit["drift"] == pytest.approx(5e3, rel=0.01)
+
+
+def test_exponential_tail_swapped_edges_fail():
+    times, values = exponential_and_ramp(0.05, 1.5e-6, 2e3)
     with pytest.raises(measure.MeasureError):
-        measure.settling_error({"hr": 1.0}, {}, {"hr": 0.5})
+        measure.exponential_tail(times, values, 7e-6, 0.0)
+
+
+def test_exponential_tail_empty_window_fails():
+    times, values = exponential_and_ramp(0.05, 1.5e-6, 2e3)
+    with pytest.raises(measure.MeasureError):
+        measure.exponential_tail(times, values, 9e-6, 9.1e-6)
+
+
+def test_exponential_tail_window_past_the_waveform_fails():
+    times, values = exponential_and_ramp(0.05, 1.5e-6, 2e3)
+    with pytest.raises(measure.MeasureError):
+        measure.exponential_tail(times, values, 0.0, 9e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -252,28 +283,59 @@ def test_rows_missing_row_fails():
         measure.row_figures(rows_case(), "row", [1, 2])
 
 
-def settling_case(errors):
-    """Fast and slow runs of a high row (1) and a unity row (2); errors adds
-    volts to the fast run's samples."""
+def settling_case(folder, tails):
+    """A high row (1) and a unity row (2) with the PGA output; tails gives
+    each sample's exponential step in volts."""
     rows = {1: {"hr": 1.7, "hs": 2.2, "lr": 1.71, "ls": 1.70},
             2: {"hr": 1.7, "hs": 1.9, "lr": 1.71, "ls": 0.31}}
     lines = []
-    for run in ("fast", "slow"):
-        for row, samples in rows.items():
-            values = dict(samples, fdt=0.01, fdu=0.7, col=2.4)
-            if run == "fast":
-                for kind in samples:
-                    values[kind] += errors.get((kind, row), 0.0)
-            lines += [f"{run}_{kind}_{row} = {value:.6f}" for kind, value in values.items()]
-    return "\n".join(lines)
+    for row, samples in rows.items():
+        values = dict(samples, fdt=0.01, fdu=0.7, col=2.4)
+        lines += [f"row_{kind}_{row} = {value:.6f}" for kind, value in values.items()]
+    windows = {"hr": (51e-6, 52e-6), "hs": (54.1e-6, 61e-6),
+               "lr": (106.1e-6, 107e-6), "ls": (109.1e-6, 116e-6)}
+    for kind, (start, hold) in windows.items():
+        lines += [f"start_{kind} = {start}", f"hold_{kind} = {hold}"]
+    times = [k * 20e-9 for k in range(6001)]
+    output = [1.7] * len(times)
+    for kind, (start, hold) in windows.items():
+        row = 1 if kind in ("hr", "hs") else 2
+        tau = (hold - start) / 7
+        for index, t in enumerate(times):
+            if start <= t <= hold:
+                output[index] = rows[row][kind] + tails.get(kind, 0.0) * math.exp(-(t - start) / tau)
+    path = os.path.join(folder, "settling.txt")
+    with open(path, "w") as data:
+        for time, value in zip(times, output):
+            data.write(f"{time:.9e} {value:.9e}\n")
+    return "\n".join(lines), path
 
 
-def test_settling_from_runs_both_orders():
-    # 1 mV on hr against the 500 mV high output, 0.7 mV on ls against 1.4 V
-    first = settling_case({("hr", 1): 0.001, ("ls", 2): 0.0007})
-    second = settling_case({("hr", 1): 0.0005, ("ls", 2): 0.0014})
-    assert measure.settling_figures(first)["settling_error_pct"] == pytest.approx(0.2, rel=1e-3)
-    assert measure.settling_figures(second)["settling_error_pct"] == pytest.approx(0.1, rel=1e-3)
+def test_settling_from_waveforms_both_orders(tmp_path):
+    # e^-7 of the step is left: 0.5 V on hr against the 500 mV high output
+    # reads 0.09 %, and 1.4 V on ls against the 1.39 V unity output 0.09 %
+    text, path = settling_case(tmp_path, {"hr": 0.5, "ls": 0.25})
+    first = measure.settling_figures(text, path)
+    text, path = settling_case(tmp_path, {"hr": 0.25, "ls": 1.39})
+    second = measure.settling_figures(text, path)
+    assert first["settling_error_pct"] == pytest.approx(100 * 0.5 * math.exp(-7) / 0.5, rel=0.05)
+    assert second["settling_error_pct"] == pytest.approx(100 * 1.39 * math.exp(-7) / 1.39, rel=0.05)
+    assert first["settling_hr_pct"] > first["settling_ls_pct"]
+    assert second["settling_ls_pct"] > second["settling_hr_pct"]
+
+
+def test_settling_garbled_waveform_fails(tmp_path):
+    text, path = settling_case(tmp_path, {"hr": 0.1})
+    with open(path, "a") as data:
+        data.write("1.2e-4 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.settling_figures(text, path)
+
+
+def test_settling_missing_instant_fails(tmp_path):
+    text, path = settling_case(tmp_path, {"hr": 0.1})
+    with pytest.raises(measure.MeasureError):
+        measure.settling_figures(text.replace("hold_ls", "hold_xx"), path)
 
 
 def test_linearity_from_rows():

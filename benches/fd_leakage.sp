@@ -1,0 +1,58 @@
+* ============================================================================
+* fd_leakage.sp   floating diffusion leakage in the held high-range state
+* ============================================================================
+
+.param vrst=2.45 vtg=2.7 vpin=2.0
+.option gmin=1e-18
+
+.include $ROOT/benches/photodiode.inc
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+vdda    vdda    0       {vdd}
+vrsts   vrst    0       {vrst}
+vpins   vpin    0       {vpin}
+iref    vdda    iref    5u
+rref    vdda    iref    10meg
+xbias   vdda    0       iref    coltail vbn     vbc     colbias
+
+* ----------------------------------------------------------------------------
+* High range held: selected, reset and fb open, az closed, tx low
+* ----------------------------------------------------------------------------
+
+vsel    sel     0       {vdd}
+vrstn   rst     0       0
+vrstb   rstb    0       {vdd}
+vfbb    fbb     0       {vdd}
+vazb    azb     0       0
+vtx     tx      0       0
+
+xpix    vdda    0       vrst    pd      col     coltail sel     tx      rst     rstb    fbb     azb     pixel
+xcol    col     0       cap_cmim     w=30.5u l=30.5u
+xpd     pd      0       vpin    photodiode
+
+* fd is held by a source, and the column's loop through caz by a bench-only
+* inductor, so that the operating point is the held state.
+vfd     fdset   0       {vrst}
+rfd     fdset   xpix.fd 1
+lcaz    col     xpix.inn 1t
+
+.control
+set num_threads=1
+
+* fd just above the reset level, and after a large packet
+alter vfd dc = 2.5
+op
+let top = -i(vfd) * 1e15
+alter vfd dc = 1.9
+op
+let bottom = -i(vfd) * 1e15
+let worst = max(abs(op1.top), abs(bottom))
+let top = op1.top
+echo "fd_leak_top_fa = $&top"
+echo "fd_leak_bottom_fa = $&bottom"
+echo "fd_leak_fa = $&worst"
+.endc
+.end

@@ -1,0 +1,67 @@
+* ============================================================================
+* supplies.inc   supplies, references, photodiode and packets of a row bench
+* ============================================================================
+
+* Each bench sets tclk, trow and the packets q0 to q7 (electrons, one a
+* row) before this file is included.
+
+.include $ROOT/benches/photodiode.inc
+
+.param tstart = {3*tclk}
+.param texp0  = {10*tclk}
+.param texp1  = {100*tclk}
+.param qe     = 1.602e-19
+.param vpin   = 2.0
+.param tramp  = 100n
+
+* supplies and references
+* Every source ramps up from zero, so the operating point is the trivial one
+* and the channel powers up in the transient. A full operating point of the
+* row testbench often failed, with the held nodes floating behind open
+* switches.
+vvdda  vdda   0 pwl(0 0 {tramp} {vdd})
+vvddd  vddd   0 pwl(0 0 {tramp} {vddd})
+vvrst  vrst_s 0 pwl(0 0 {tramp} 2.45)
+rvrst  vrst_s vrst 1k
+vvtg   vtg_s  0 pwl(0 0 {tramp} 2.7)
+rvtg   vtg_s  vtg 1k
+vvcm   vcm_s  0 pwl(0 0 {tramp} 1.7)
+rvcm   vcm_s  vcm 1k
+iiref  vdda   iref pwl(0 0 {tramp} 5u)
+riref  iref   0 100meg
+
+* reference bypass, as on the chip's reference lines
+xbprst vrst   0 cap_cmim w=25.8u l=25.8u
+xbptg  vtg    0 cap_cmim w=25.8u l=25.8u
+xbpcm  vcm    0 cap_cmim w=25.8u l=25.8u
+vvpin  vpin_s 0 pwl(0 0 {tramp} {vpin})
+rvpin  vpin_s vpin 10k
+
+* unselected pixels on the column
+xcol col 0 cap_cmim w=25.8u l=25.8u
+
+* photodiode and packets, exposed inside each row before its transfer
+* The bench photodiode starts from its operating point with a charge that
+* small packets never move, so each bench starts with a row of 2,000 e-.
+xpd pd 0 vpin photodiode
+ipd pd 0 pwl(
++ 0 0
++ {tstart+0*trow+texp0} 0 {tstart+0*trow+texp0+5n} {q0*qe/(texp1-texp0)}
++ {tstart+0*trow+texp1} {q0*qe/(texp1-texp0)} {tstart+0*trow+texp1+5n} 0
++ {tstart+1*trow+texp0} 0 {tstart+1*trow+texp0+5n} {q1*qe/(texp1-texp0)}
++ {tstart+1*trow+texp1} {q1*qe/(texp1-texp0)} {tstart+1*trow+texp1+5n} 0
++ {tstart+2*trow+texp0} 0 {tstart+2*trow+texp0+5n} {q2*qe/(texp1-texp0)}
++ {tstart+2*trow+texp1} {q2*qe/(texp1-texp0)} {tstart+2*trow+texp1+5n} 0
++ {tstart+3*trow+texp0} 0 {tstart+3*trow+texp0+5n} {q3*qe/(texp1-texp0)}
++ {tstart+3*trow+texp1} {q3*qe/(texp1-texp0)} {tstart+3*trow+texp1+5n} 0
++ {tstart+4*trow+texp0} 0 {tstart+4*trow+texp0+5n} {q4*qe/(texp1-texp0)}
++ {tstart+4*trow+texp1} {q4*qe/(texp1-texp0)} {tstart+4*trow+texp1+5n} 0
++ {tstart+5*trow+texp0} 0 {tstart+5*trow+texp0+5n} {q5*qe/(texp1-texp0)}
++ {tstart+5*trow+texp1} {q5*qe/(texp1-texp0)} {tstart+5*trow+texp1+5n} 0
++ {tstart+6*trow+texp0} 0 {tstart+6*trow+texp0+5n} {q6*qe/(texp1-texp0)}
++ {tstart+6*trow+texp1} {q6*qe/(texp1-texp0)} {tstart+6*trow+texp1+5n} 0
++ {tstart+7*trow+texp0} 0 {tstart+7*trow+texp0+5n} {q7*qe/(texp1-texp0)}
++ {tstart+7*trow+texp1} {q7*qe/(texp1-texp0)} {tstart+7*trow+texp1+5n} 0 )
+
+.save v(hr) v(hs) v(lr) v(ls) v(col) v(sel) v(tx) v(hrg) v(hsg)
++ v(xcore.xpix.fd)

@@ -3,11 +3,13 @@
 # ============================================================================
 
 NGSPICE   ?= ngspice
+KLAYOUT   ?= klayout
+PDK_TECH  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RTL       := $(wildcard rtl/*.sv)
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/sequencer_cosim.so
 
-.PHONY: cosim channel test signoff clean
+.PHONY: cosim layout layout-plots channel test signoff clean
 
 # ----------------------------------------------------------------------------
 # Sequencer library for d_cosim
@@ -27,6 +29,17 @@ $(COSIM_LIB): $(RTL)
 cosim: $(COSIM_LIB)
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# core and its four blocks into build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_TECH) $(KLAYOUT) -zz -r layout/core.py
+
+layout-plots: layout
+	KLAYOUT_PATH=$(PDK_TECH) $(KLAYOUT) -zz -r layout/plot.py
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -38,8 +51,9 @@ channel: cosim
 test:
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/channel.toml
+	signoff run signoff/core.toml
 
 clean:
-	rm -rf build/cosim
+	rm -rf build/cosim build/layout

@@ -31,7 +31,7 @@ vtx     tx      0       0
 
 xpix    vdda    0       vrst    pd      col     coltail sel     tx      rst     rstb    fbb     azb     pixel
 xcol    col     0       cap_cmim     w=30.5u l=30.5u
-xpd     pd      0       vpin    photodiode
+xpd     pd      0       vpin    0       vrst    photodiode
 
 * fd is held by a source, and the column's loop through caz by a bench-only
 * inductor, so that the operating point is the held state.
@@ -42,17 +42,18 @@ lcaz    col     xpix.inn 1t
 .control
 set num_threads=1
 
-* fd just above the reset level, and after a large packet
-alter vfd dc = 2.5
+* fd at its dark level, 20 mV above vrst after the reset's release, and
+* after a large packet; the dark level sets the shot noise of a dark row
+alter vfd dc = 2.47
 op
-let top = -i(vfd) * 1e15
+let dark = -i(vfd) * 1e15
 alter vfd dc = 1.9
 op
 let bottom = -i(vfd) * 1e15
-let worst = max(abs(op1.top), abs(bottom))
-let top = op1.top
-echo "fd_leak_top_fa = $&top"
-echo "fd_leak_bottom_fa = $&bottom"
-echo "fd_leak_fa = $&worst"
+let dark = op1.dark
+let magnitude = abs(dark)
+echo "fd_leak_bright_fa = $&bottom"
+echo "fd_leak_dark_fa = $&dark"
+echo "fd_leak_fa = $&magnitude"
 .endc
 .end

@@ -5,8 +5,8 @@
 * rows: flush, then packets rising to the unity range's full scale
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 0      q2 = 1750   q3 = 3500
-.param q4 = 5250  q5 = 7000   q6 = 8750   q7 = 10500
+.param q0 = 6000  q1 = 0      q2 = 1250   q3 = 2500
+.param q4 = 3750  q5 = 5000   q6 = 6250   q7 = 7500
 
 .include $ROOT/benches/core_rig.inc
 

@@ -74,15 +74,17 @@ def read_spectrum(path):
 # Figures
 # ----------------------------------------------------------------------------
 
+def dark_errors(dark_high, dark_unity):
+    """Misses of the dark checks: each range's output of a dark row near
+    zero, within 50 mV in the high range and 20 mV in the unity range."""
+    return int(abs(dark_high) > 0.050) + int(abs(dark_unity) > 0.020)
+
+
 def read_errors(dark_high, dark_unity, bright_high, bright_unity, fd_step):
     """Misses of the four channel checks: dark outputs near zero, the high
     range clipped by the bright packet, and the bright unity output at twice
     its probed fd step."""
-    errors = 0
-    if abs(dark_high) > 0.050:
-        errors += 1
-    if abs(dark_unity) > 0.020:
-        errors += 1
+    errors = dark_errors(dark_high, dark_unity)
     if bright_high < 0.8:
         errors += 1
     if fd_step <= 0 or abs(bright_unity - 2 * fd_step) > 0.05 * 2 * fd_step:
@@ -267,7 +269,7 @@ def row_figures(text, run, rows):
             for row in rows}
 
 
-def channel_figures(text, dark_row=2, bright_row=4):
+def channel_figures(text, dark_row=1, bright_row=3):
     rows = row_figures(text, "row", [dark_row, bright_row])
     dark, bright = rows[dark_row], rows[bright_row]
     return {"read_errors": read_errors(dark["high"], dark["unity"],
@@ -280,15 +282,40 @@ def channel_figures(text, dark_row=2, bright_row=4):
             "col_reset_v": bright["column"]}
 
 
-def ratio_figures(text, vdda, dark_row=2, signal_row=4):
+def overload_figures(text, overload_row=2, dark_row=3):
+    """The dark row after an overload row, held to the channel's dark
+    checks."""
+    rows = row_figures(text, "row", [overload_row, dark_row])
+    dark = rows[dark_row]
+    return {"recovery_errors": dark_errors(dark["high"], dark["unity"]),
+            "after_overload_high_mv": 1000 * dark["high"],
+            "after_overload_unity_mv": 1000 * dark["unity"],
+            "overload_high_v": rows[overload_row]["high"]}
+
+
+def ratio_figures(text, vdda, dark_row=1, signal_row=5, packet_e=200):
+    """Gain ratio and the levels that bound it: the column at the end of
+    the high reset, the room from the packet's high sample up to the PGA's
+    output clip at vdda - 0.2 V, and the fd capacitance of each range as
+    the nominal packet over its dark-subtracted fd step."""
     rows = row_figures(text, "row", [dark_row, signal_row])
     dark, signal = rows[dark_row], rows[signal_row]
     column = min(dark["column"], signal["column"])
     headroom = vdda - 0.4 - max(dark["column"], signal["column"])
+    steps = {kind: signal[kind] - dark[kind] for kind in ("transfer", "reset")}
+    charge = packet_e * ELECTRON_CHARGE
+    for kind, step in steps.items():
+        # a packet that stayed in the photodiode leaves a ratio of two noises
+        if step < charge / 5e-15:
+            raise MeasureError(f"the packet moved fd by {step:.4g} V in the {kind} "
+                               "probe, less than on 5 fF")
     return {"gain_ratio": gain_ratio(dark["high"], signal["high"],
                                      dark["unity"], signal["unity"]),
             "high_packet_mv": 1000 * (signal["high"] - dark["high"]),
             "unity_packet_mv": 1000 * (signal["unity"] - dark["unity"]),
+            "high_clip_margin_v": vdda - 0.2 - signal["samples"]["hs"],
+            "fd_cap_high_ff": 1e15 * charge / steps["transfer"],
+            "fd_cap_unity_ff": 1e15 * charge / steps["reset"],
             "col_reset_v": column,
             "col_headroom_v": headroom}
 
@@ -300,7 +327,7 @@ def linearity_figures(text, rows):
     return {"unity_error_pct": error, "unity_swing_v": swing}
 
 
-def mismatch_figures(text, dark_row=1, signal_row=2):
+def mismatch_figures(text, dark_row=1, signal_row=5):
     rows = row_figures(text, "row", [dark_row, signal_row])
     dark, signal = rows[dark_row], rows[signal_row]
     step = signal["transfer"] - dark["transfer"]
@@ -344,7 +371,7 @@ def settling_figures(text, waveform_path):
     return figures
 
 
-def noise_figures(text, spectrum_path, dark_row=2, signal_row=3):
+def noise_figures(text, spectrum_path, dark_row=1, signal_row=5):
     """Output noise of the held channel through double sampling, referred
     to fd by the fd-to-hold gain at the operating point and to electrons by
     the fd capacitance of the same analysis. The operating point and the
@@ -378,14 +405,16 @@ def noise_figures(text, spectrum_path, dark_row=2, signal_row=3):
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py channel|ratio|mismatch|"
-                           "linearity ROWS|settling")
+        raise MeasureError("usage: measure.py channel|ratio|overload|"
+                           "mismatch|linearity ROWS|settling")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
     bench = argv[1]
     if bench == "channel":
         figures = channel_figures(text)
+    elif bench == "overload":
+        figures = overload_figures(text)
     elif bench == "ratio":
         figures = ratio_figures(text, float(os.environ["SIGNOFF_VDD"]))
     elif bench == "mismatch":

@@ -2,11 +2,11 @@
 * mismatch.sp   high-range dark output and gain, one sample a run
 * ============================================================================
 
-* rows: flush, dark, 200 e-
+* rows: dark, dark, priming packet, two empty rows, 200 e-, as in the ratio bench
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 0  q2 = 200  q3 = 0
-.param q4 = 0     q5 = 0  q6 = 0    q7 = 0
+.param q0 = 0     q1 = 0  q2 = 6000  q3 = 0
+.param q4 = 0     q5 = 200  q6 = 0  q7 = 0
 
 .include $ROOT/benches/core_rig.inc
 
@@ -14,8 +14,8 @@
 * testbench and the step may grow to 200 ns between edges.
 .control
 set num_threads=1
-tran 20n 124u 0 200n
-let rows = 3
+tran 20n 244u 0 200n
+let rows = 6
 set run = row
 .include $ROOT/benches/rows.inc
 .endc

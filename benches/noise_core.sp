@@ -29,7 +29,7 @@ rvhi   hi_s    hi 1k
 xcore vdda 0 vfd vcm iref pd col pout hr hs lr ls
 +     hi 0 0 hi hi 0 0 hi 0 hi hi 0 0 hi 0 hi core
 xcol  col 0 cap_cmim w=25.8u l=25.8u
-xpd   pd 0 vpin photodiode
+xpd   pd 0 vpin 0 vfd photodiode
 
 * Bench-only inductors hold the floating nodes at their transient levels for
 * the operating point and pass nothing in band. At 1 TH their resonances with
@@ -54,8 +54,10 @@ let vop = v(col)
 echo op_col_v = $&vop
 ac lin 1 10k 10k
 let gain = mag(v(hs)) / mag(v(xcore.xpix.fd))
+let colgain = mag(v(col)) / mag(v(xcore.xpix.fd))
 let cfd  = 1e15 / (2 * pi * 10k * mag(v(xcore.xpix.fd)))
 echo ac_gain = $&gain
+echo col_gain = $&colgain
 echo fd_cap_ff = $&cfd
 noise v(hs) ifd dec 20 10 1g
 setplot noise1

@@ -2,11 +2,11 @@
 * noise_row.sp   transient references for the noise bench
 * ============================================================================
 
-* rows: flush, priming, dark, 200 e-
+* rows: dark, dark, priming packet, two empty rows, 200 e-, as in the ratio bench
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 0  q2 = 0    q3 = 200
-.param q4 = 0     q5 = 0  q6 = 0    q7 = 0
+.param q0 = 0     q1 = 0  q2 = 6000  q3 = 0
+.param q4 = 0     q5 = 200  q6 = 0  q7 = 0
 
 .include $ROOT/benches/core_rig.inc
 
@@ -14,15 +14,15 @@
 
 .control
 set num_threads=1
-tran 20n 164u 0 200n
-let rows = 4
+tran 20n 244u 0 200n
+let rows = 6
 set run = row
 .include $ROOT/benches/rows.inc
 
 * held state of the dark row just before its reference is held, and the
 * double-sampling interval
 unlet tdark vcolh vfdh vinnh thrs thss
-meas tran tdark when v(sel)=1.5 rise=3 > /dev/null
+meas tran tdark when v(sel)=1.5 rise=2 > /dev/null
 let theld = tdark + 11.9u
 meas tran vcolh find v(col) at=$&theld > /dev/null
 meas tran vfdh  find v(xcore.xpix.fd) at=$&theld > /dev/null

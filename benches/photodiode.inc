@@ -3,20 +3,34 @@
 * ============================================================================
 
 * The storage well is the inversion channel of an NMOS whose source is pd. It
-* holds 9.4 fF at 0.6 V and 5.9 fF at 1.1 V, and collapses to 0.15 fF above
-* the pinning level vpin - Vt, 1.2 to 1.3 V at typical with vpin = 2.0 V. A
-* 10,000 e- packet takes pd about 0.28 V below its empty level.
+* fills from the pinning level vpin - Vt (1.15 to 1.3 V with vpin = 2.0 V)
+* down to about -0.27 V, where the transfer gate's off barrier gives way, so
+* a larger packet spills over the gate into fd and the well keeps its full
+* charge: 8,800 e- at typical, 9,300 e- at slow_cold and 7,900 e- at
+* fast_hot, near the unity range's full scale.
 *
 * Above the pinning level pd keeps only the well's source overlap and the
-* transfer gate's overlap, which the gate's subthreshold creep still drains
-* from row to row. The drain sits on its own node, which the channel cuts off
-* together with its overlap. The junction areas are set near zero because a
-* pinned diode has no n+ region on its storage node.
+* transfer gate's overlap, about 0.16 fF, which the gate's subthreshold
+* current drains further at every transfer. A real pinned diode has no such
+* charge, so the row after a lit row reads this model's lag as a dark
+* level that falls off as 1/k over the k rows that follow. The drain sits on
+* its own node, which the channel cuts off together with its overlap. The
+* junction areas are set near zero because a pinned diode has no n+ region
+* on its storage node.
 
-.subckt photodiode pd vss vpin
+* At power-up the well gate's ramp fills the well through the transfer
+* gate's drawn source junction, so an ideal switch, a part of this bench
+* model and not of the IP, holds pd at vtop until the supplies are up and
+* leaves the photodiode empty above the gate's channel. The first packet
+* then fills the empty node down to the channel before any of it moves.
+
+.subckt photodiode pd vss vpin empty vtop
+
+sempty  vtop    pd      empty   vss     photodiode_empty
+.model photodiode_empty sw (vt=0.5 vh=0.1 ron=1k roff=1e18)
 
 xrpin   vpin    gate    vss             rppd         w=0.5u  l=20u $ keeps the well gate quiet
-xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=16u $ 2.4 um2, about 10 fF when full
+xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=1.6u  $ full well of 8,000 to 9,000 e-
 +       as=1e-49 ad=1e-49 ps=1e-43 pd=1e-43
 
 .ends

@@ -2,18 +2,21 @@
 * ratio.sp   high to unity gain for a 200 e- packet, dark subtracted
 * ============================================================================
 
-* rows: flush, priming, dark, priming, 200 e-
+* rows: dark, dark, priming packet, two empty rows, 200 e-. The dark row is read
+* before any packet. The priming packet fills the empty bench photodiode down
+* into its well, and its lag has fallen off to about a fifth by the
+* packet's row, which carries it in both ranges alike.
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 0  q2 = 0  q3 = 0
-.param q4 = 200   q5 = 0  q6 = 0  q7 = 0
+.param q0 = 0     q1 = 0  q2 = 6000  q3 = 0
+.param q4 = 0     q5 = 200  q6 = 0  q7 = 0
 
 .include $ROOT/benches/rig.inc
 
 .control
 set num_threads=1
-tran 20n 204u
-let rows = 5
+tran 20n 244u
+let rows = 6
 set run = row
 .include $ROOT/benches/rows.inc
 .endc

@@ -6,6 +6,8 @@
 * drawn core is simulated from its extraction.
 
 .include $ROOT/benches/supplies.inc
+
+vvddd  vddd   0 pwl(0 0 {tramp} {vddd})
 .include $ROOT/benches/sequencer.inc
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/channel.spice

@@ -5,7 +5,7 @@
 * rows: flush, high range near full scale, unity range near full scale
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 2000  q1 = 200  q2 = 6000  q3 = 0
+.param q0 = 6000  q1 = 150  q2 = 6000  q3 = 0
 .param q4 = 0     q5 = 0    q6 = 0     q7 = 0
 
 .include $ROOT/benches/core_rig.inc

@@ -9,7 +9,7 @@
 
 .param tstart = {3*tclk}
 .param texp0  = {10*tclk}
-.param texp1  = {100*tclk}
+.param texp1  = {38*tclk}
 .param qe     = 1.602e-19
 .param vpin   = 2.0
 .param tramp  = 100n
@@ -20,7 +20,6 @@
 * row testbench often failed, with the held nodes floating behind open
 * switches.
 vvdda  vdda   0 pwl(0 0 {tramp} {vdd})
-vvddd  vddd   0 pwl(0 0 {tramp} {vddd})
 vvrst  vrst_s 0 pwl(0 0 {tramp} 2.45)
 rvrst  vrst_s vrst 1k
 vvtg   vtg_s  0 pwl(0 0 {tramp} 2.7)
@@ -41,9 +40,12 @@ rvpin  vpin_s vpin 10k
 xcol col 0 cap_cmim w=25.8u l=25.8u
 
 * photodiode and packets, exposed inside each row before its transfer
+* Each packet arrives while fd is still held in reset, as an array row's
+* does, so what spills over the transfer gate from a full well is drained.
 * The bench photodiode starts from its operating point with a charge that
 * small packets never move, so each bench starts with a row of 2,000 e-.
-xpd pd 0 vpin photodiode
+vempty empty  0 pwl(0 1 {2*tramp} 1 {2*tramp+5n} 0)
+xpd pd 0 vpin empty vrst photodiode
 ipd pd 0 pwl(
 + 0 0
 + {tstart+0*trow+texp0} 0 {tstart+0*trow+texp0+5n} {q0*qe/(texp1-texp0)}

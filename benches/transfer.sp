@@ -74,7 +74,7 @@ xcol    col     0       cap_cmim     w=30.5u l=30.5u
 * capacitance lies on this side of the meter. Only the gate's source overlap
 * holds a share of the packet on the pixel side.
 vmeter  pdgate  pd      0
-xpd     pd      0       vpin    photodiode
+xpd     pd      0       vpin    0       vrst    photodiode
 
 * meter charge
 * The meter current is integrated on 1 fF, so the count follows the

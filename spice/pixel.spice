@@ -10,19 +10,19 @@
 * The pair's gate is about half of the open-loop fd capacitance, near the
 * flicker optimum. L is the shortest drawable, so that the pair's own output
 * conductance holds the open-loop gain near 28.
-xm1     mir     fd      tail    vss     sg13_hv_nmos w=2u    l=0.45u ng=2    $ 0.9 um2, flicker optimum at 2.3 fF of fd
-xm2     out     inn     tail    vss     sg13_hv_nmos w=2u    l=0.45u ng=2    $ matched to M1, drain shared by two fingers
+xm1     mir     fd      tail    vss     sg13_hv_nmos w=1.6u  l=0.45u ng=2    $ 0.7 um2, near the flicker optimum at 2.1 fF of fd
+xm2     out     inn     tail    vss     sg13_hv_nmos w=1.6u  l=0.45u ng=2    $ matched to M1, drain shared by two fingers
 
 * mirror load, diode on the fd side
 * Its gm is under half the pair's, so its flicker noise reaches fd divided
 * by four or more, while its overdrive of about 0.35 V keeps M4 saturated
 * with the column at vdda - 0.4 V. Two fingers share one drain to keep the
 * junction on the column small.
-xm3     mir     mir     vdda    vdda    sg13_hv_pmos w=1.2u  l=0.4u  ng=2    $ gm under half the pair's, saturated to vdda - 0.4 V
-xm4     out     mir     vdda    vdda    sg13_hv_pmos w=1.2u  l=0.4u  ng=2    $ matched to M3, shared drain
+xm3     mir     mir     vdda    vdda    sg13_hv_pmos w=0.8u  l=0.4u  ng=2    $ gm under half the pair's, saturated to vdda - 0.4 V
+xm4     out     mir     vdda    vdda    sg13_hv_pmos w=0.8u  l=0.4u  ng=2    $ matched to M3, shared drain
 
 * row select
-xm5     tail    sel     coltail vss     sg13_hv_nmos w=1.4u  l=0.5u          $ switch, small drop at 10 uA
+xm5     tail    sel     coltail vss     sg13_hv_nmos w=0.6u  l=0.5u          $ small drop at 10 uA, small junction on the idle tail
 
 * reset
 * A CMOS pair, so the NMOS's falling gate takes back the charge that the

@@ -262,6 +262,30 @@ def test_ratio_from_rows():
     assert figures["unity_packet_mv"] == pytest.approx(20.6, rel=1e-6)
     assert figures["col_reset_v"] == pytest.approx(2.36)
     assert figures["col_headroom_v"] == pytest.approx(3.3 - 0.4 - 2.38)
+    # hs of the packet row at 2.18 V against the clip at 3.1 V
+    assert figures["high_clip_margin_v"] == pytest.approx(0.92)
+    # 200 e- over 10 mV of fd in the high range and 13 mV in the unity range
+    assert figures["fd_cap_high_ff"] == pytest.approx(200 * 1.602176634e-4 / 10e-3, rel=1e-6)
+    assert figures["fd_cap_unity_ff"] == pytest.approx(200 * 1.602176634e-4 / 13e-3, rel=1e-6)
+
+
+def test_ratio_packet_that_lifts_fd_fails():
+    text = rows_case().replace("row_fdt_3 = 0.0110", "row_fdt_3 = 0.0005")
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_figures(text, 3.3, 1, 3)
+
+
+def test_overload_recovery_each_range():
+    # row 3 of the case reads 480 mV high and 25.6 mV unity: both miss
+    assert measure.overload_figures(rows_case(), 1, 3)["recovery_errors"] == 2
+    # row 1 reads 20 mV and 5 mV: both clean
+    assert measure.overload_figures(rows_case(), 3, 1)["recovery_errors"] == 0
+
+
+def test_dark_errors_both_signs():
+    assert measure.dark_errors(0.049, -0.019) == 0
+    assert measure.dark_errors(-0.051, 0.0) == 1
+    assert measure.dark_errors(0.0, -0.021) == 1
 
 
 def test_mismatch_from_rows():
@@ -377,3 +401,66 @@ def test_deck_puts_header_first():
                       ".param fd_level = 2.5\n")
     assert text.splitlines()[:5] == ["* top.sp   expansion case", ".include /h.spice",
                                      ".include /c.spice", ".param fd_level = 2.5", "r1 a b 1k"]
+
+
+def test_expand_leaves_out_cells_of_the_netlist():
+    path = os.path.join(CASES, "expand", "cells.sp")
+    kept = noise.expand(path, ROOT)
+    left = noise.expand(path, ROOT, cells={"core"})
+    assert ".subckt core" in kept
+    assert ".subckt core" not in left
+    assert "r1 a b 1k" in left
+
+
+def test_netlist_cells_tells_extracted_from_schematic():
+    cells, flat = noise.netlist_cells(os.path.join(CASES, "netlists", "extracted.spice"))
+    assert cells == {"core", "lvlshift"} and flat
+    cells, flat = noise.netlist_cells(os.path.join(CASES, "netlists", "schematic.spice"))
+    assert cells == {"core", "pixel"} and not flat
+
+
+def test_netlist_cells_missing_fails():
+    with pytest.raises(OSError):
+        noise.netlist_cells(os.path.join(CASES, "netlists", "none.spice"))
+
+
+def test_flat_probes_renames_core_paths_only():
+    text = ".save v(xcore.xpix.fd) v(xcore.xpga.inv) v(xch.x1.n) v(xcore.xpix_fd)"
+    assert noise.flat_probes(text) == ".save v(xcore.xpix_fd) v(xcore.xpga_inv) v(xch.x1.n) v(xcore.xpix_fd)"
+
+
+# ----------------------------------------------------------------------------
+# Extracted pixel coupling
+# ----------------------------------------------------------------------------
+
+import extracted_pixel  # noqa: E402
+
+
+def test_capacitance_values_and_scales():
+    assert extracted_pixel.value("3e-18") == pytest.approx(3e-18)
+    assert extracted_pixel.value("0.5f") == pytest.approx(0.5e-15)
+    assert extracted_pixel.value("12.3aF") == pytest.approx(12.3e-18)
+    assert extracted_pixel.value("2p") == pytest.approx(2e-12)
+    with pytest.raises(measure.MeasureError):
+        extracted_pixel.value("3x")
+    with pytest.raises(measure.MeasureError):
+        extracted_pixel.value("fd")
+
+
+def test_coupling_sums_both_orders(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core vdda col\n"
+                       "c1 xpix_fd col 3e-18\n"
+                       "c2 col xpix_fd 2aF\n"
+                       "c3 xpix_fd vss 400e-18\n"
+                       ".ends core\n"
+                       ".subckt other a b\nc9 xpix_fd col 1p\n.ends other\n")
+    assert extracted_pixel.coupling(str(netlist), "xpix_fd", "col") == pytest.approx(5e-18)
+
+
+def test_coupling_without_the_net_fails():
+    with pytest.raises(measure.MeasureError):
+        extracted_pixel.coupling(os.path.join(CASES, "netlists", "schematic.spice"), "xpix_fd", "col")
+    with pytest.raises(measure.MeasureError):
+        extracted_pixel.coupling(os.path.join(CASES, "netlists", "schematic.spice"), "xpix_fd", "col",
+                                 cell="missing")

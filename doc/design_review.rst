@@ -6,10 +6,11 @@ cit-pixel design review table
 =======================
 
 The channel plan was read by reviewers who had no part in it, with the
-specification and its limits. Each finding below was worked through by hand
-with the kit's model parameters, and the plan was changed before any
-circuit was drawn. The table gives the failing case, its severity, the fix
-and the bench or run that now covers it.
+specification and its limits. Each finding below came from reading the plan
+and calculating its cases with the kit's model parameters. No circuit was
+simulated for them, and the plan was changed before any circuit was drawn.
+The table gives the failing case, its severity, the fix and the bench or
+run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -55,9 +56,9 @@ and the bench or run that now covers it.
      - Noise budget low by about 2x at fast_hot with a 2 um2 pair.
      - major
      - Input pair near W/L = 1.4/0.75 um for about 4 fF open-loop fd
+       capacitance, later 1.6/0.45 um at about 2.2 fF (finding 9).
+     - noise bench at every corner, on the extracted core's fd
        capacitance.
-     - noise bench at every corner, on the schematic fd capacitance.
-       Pending with the drawn core for the extracted capacitance.
    * - 5
      - Idle pixels hung caz on the column (200 fF each).
      - major
@@ -72,7 +73,9 @@ and the bench or run that now covers it.
      - fd-to-column coupling had no budget. 0.15 fF latches the pixel.
      - major
      - Coupling held at 0.01 fF, fd routed away from the column.
-     - Pending. Needs the drawn core and its extraction.
+     - extracted_pixel bench at slow_cold and fast_cold on the extracted
+       core, with the project's row (A - 1) Cc at most 5 % of C_FD, and
+       the layout fault that drops the column over fd.
    * - 7
      - Settling budgeted from the wrong start. The column settles from
        its clip after the transfer.
@@ -127,7 +130,101 @@ on the shortest bench that shows it, where the part exists.
      - Rows specified on the extracted layout are judged on the
        schematic only.
      - major
-     - A configuration of kind analog for the drawn core, running the
-       ratio, linearity and settling benches on its extraction, with the
-       noise bench's fd capacitance taken from it.
-     - Pending until the core is drawn.
+     - The channel configuration simulates the drawn core from its
+       extraction, and a configuration of kind analog for the core
+       judges its DRC, LVS and the gain ratio on the core alone.
+     - signoff run of both configurations; every bench that includes
+       core reads the extracted netlist.
+
+3. Findings on the first build and the updated plan
+===================================================
+
+The landed first build was read (netlists, the channel bench's waveforms at
+typical, the CI run's noise spectra and logs), one overload case was
+simulated at typical, and the updated plan was read and calculated by one
+more reviewer who had no part in it. The fixes below were then made in the
+circuits and benches, and each is covered by the bench or run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - A 2.1 fF MIM on fd gave C_FD of 3.4 to 4.1 fF, and flicker noise
+       in electrons scales with it. About 35 fA of fd leakage at 105 C
+       added about 1.4 e-. The noise row failed at both hot corners.
+     - major
+     - No capacitor on fd, pair 1.6/0.45 um near the flicker optimum,
+       mirror gm under half the pair's, reset PMOS in its own well at
+       vrst and a CMOS reset that leaves fd near vrst.
+     - noise bench at every corner on the extracted C_FD (printed as
+       fd_cap_ff), and the fd_leakage bench and row at fast_hot
+       (pending at 22.6 fA with three recorded attempts).
+   * - 10
+     - The settling bench compared with rows four times slower, so fd
+       leakage and hold droop counted as settling (1.14 % at slow_hot).
+     - major
+     - Each held sample's exponential tail is fitted at its hold
+       instant with a ramp beside it, and the drift is printed apart.
+     - settling bench at slow_hot, and the measurement tests with a
+       known exponential and ramp, both edge signs, a swapped window
+       and a garbled file.
+   * - 11
+     - After an overload the next dark row read 439 mV in the unity
+       range, because the bench photodiode kept what one transfer could
+       not move.
+     - major
+     - Bench photodiode with a full well near the unity full scale that
+       spills over the gate's off barrier, packets that arrive while fd
+       is in reset.
+     - overload bench and row at every corner, pending with three
+       recorded attempts: the bench photodiode's lag and the charge that
+       fd cannot take in one transfer.
+   * - 12
+     - A model built from small-signal figures cannot agree within 3 %.
+     - blocker
+     - The model takes the transferred charge, C_FD as charge over step
+       and A as a secant.
+     - model bench, not built yet (listed as pending).
+   * - 13
+     - The reset injection doubles with the smaller C_FD and lifts the
+       column above vdda - 0.4 V.
+     - major
+     - CMOS reset, vrst at 2.45 V: fd leaves reset 7 to 31 mV above it.
+     - column_reset_level and column_reset_headroom rows at every corner.
+   * - 14
+     - A dark row moved 14 to 25 e-, which at the higher conversion gain
+       exceeds the channel bench's 50 mV dark limit, and A above 14 C_FD
+       clips 200 e- at slow_cold.
+     - major
+     - The dark rows are read while the bench photodiode is still empty
+       from power-up. A is 20 to 22, under 14 C_FD, and the ratio bench
+       prints the room to the PGA's clip.
+     - channel bench at every corner and logic supply, and the project's
+       high_clip_margin row.
+   * - 15
+     - Probes into a nested extracted core are not renamed.
+     - major
+     - core sits at the testbench's top level, and noise.py and
+       extracted_pixel.py write the flat names themselves when the
+       netlist holds an extracted core.
+     - every bench on the extracted core, and the measurement tests of
+       the renaming.
+   * - 16
+     - CI passes 30 minutes once the core is drawn.
+     - major
+     - A core-level row testbench with the switches driven from the
+       testbench, at reltol 1e-4, for mismatch, noise, linearity,
+       settling, overload and the gain ratio; the channel bench reads
+       four rows.
+     - the CI run's measured time in the README.
+   * - 17
+     - Switches 0.15 um wide cannot be drawn.
+     - major
+     - Every hv device at 0.3 um or wider and at the kit's least length.
+     - LVS of core and of every block.

@@ -14,7 +14,7 @@ import kit
 # ----------------------------------------------------------------------------
 
 #              pcell      w     l      fingers   devices
-PAIR     = ("nmosHV",  1.6,  0.45,  2)        # xm1, xm2
+PAIR     = ("nmosHV",  1.6,  0.5,   2)        # xm1, xm2
 MIRROR   = ("pmosHV",  0.8,  0.4,   2)        # xm3, xm4
 SELECT   = ("nmosHV",  0.6,  0.5,   1)        # xm5
 RESET    = ("pmosHV",  0.3,  0.4,   1)        # xmrst

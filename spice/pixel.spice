@@ -8,10 +8,10 @@
 
 * input pair
 * The pair's gate is about half of the open-loop fd capacitance, near the
-* flicker optimum. L is the shortest drawable, so that the pair's own output
-* conductance holds the open-loop gain near 28.
-xm1     mir     fd      tail    vss     sg13_hv_nmos w=1.6u  l=0.45u ng=2    $ 0.7 um2, near the flicker optimum at 2.1 fF of fd
-xm2     out     inn     tail    vss     sg13_hv_nmos w=1.6u  l=0.45u ng=2    $ matched to M1, drain shared by two fingers
+* flicker optimum. L is near the shortest drawable, so that the pair's own
+* output conductance holds the open-loop gain between 24 and 30.
+xm1     mir     fd      tail    vss     sg13_hv_nmos w=1.6u  l=0.5u  ng=2    $ 0.8 um2, near the flicker optimum at 2.2 fF of fd
+xm2     out     inn     tail    vss     sg13_hv_nmos w=1.6u  l=0.5u  ng=2    $ matched to M1, drain shared by two fingers
 
 * mirror load, diode on the fd side
 * Its gm is under half the pair's, so its flicker noise reaches fd divided

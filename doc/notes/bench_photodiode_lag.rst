@@ -1,0 +1,25 @@
+Bench photodiode lag
+====================
+
+Above its pinning level the bench photodiode is a node of about 0.16 fF
+(the transfer gate's overlap and the well's), and 0.3 to 0.35 fF once the
+gate's drawn source junction and wiring are on it. Every transfer pulse
+drains that node a little further along the gate's subthreshold curve, by
+C nVT ln((k + 1)/k) at the k-th row after a lit row. On the drawn core a
+dark row right after a lit row moved about 75 e-, and 2,000 e- after power-up
+never left the photodiode, because the gate's edge lifted the node above
+its own channel (core_ratio bench, typical, extracted).
+
+Three changes were tried. A negative capacitor that cancels part of the
+gate's overlap cut the lag by a third at most and over-corrected at full
+cancellation. A second transfer pulse in each idle phase, with fd in
+reset, removed the lag but left the next packet to refill the drained
+node, so a 200 e- packet read 44 % low. A bench switch that holds pd at
+vrst until the supplies are up leaves the photodiode empty above the
+gate's channel, and it is kept: dark rows read before any packet show no
+lag (1 to 8 mV at every corner), and a 6,000 e- priming packet fills the
+node before a measured packet. The pd label of the drawn core sits on the
+transfer gate's source contact, because an earlier core that ran pd 40 um
+beside tx to its edge put 2.2 fF from tx on pd and no packet moved at all.
+
+The runs named are of the core_ratio bench on the core rig at reltol 1e-4.

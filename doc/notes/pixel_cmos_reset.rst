@@ -1,0 +1,16 @@
+Reset switch lifts fd at the smaller fd capacitance
+===================================================
+
+With the MIM capacitor gone and the reset PMOS at the least drawable
+0.3/0.4 um, fd left reset 240 mV above vrst (noise bench, az_fd_v, typical,
+schematic), so the column at the end of the high reset sat near 2.64 V.
+Driving rstb from the vtg rail (2.7 V) halved the lift, but at 105 C the
+PMOS was then off by only 0.2 V and fd lost 1.4 to 3.8 mV over the 9 us
+interval (core rig, fast_hot). A slower rstb edge helped only to about
+70 mV, because what is left after the switch cuts off is overlap charge.
+
+The reset is now a CMOS pair. The NMOS (0.3/0.45 um) is off for most of the
+rst swing at vrst = 2.45 V, so what it adds is overlap charge of the
+opposite sign. fd leaves reset 7 to 31 mV above vrst at every corner with
+2 ns gate edges (noise bench, held_fd_v, schematic). The PMOS keeps its
+own n-well at vrst, so its drain junction has almost no bias in a dark row.

@@ -1,0 +1,12 @@
+Idle pixel load with drawable switches
+======================================
+
+At the least drawable width of 0.3 um the fb switch, which is closed in an
+unselected pixel, doubled its channel on the column, and with the larger
+input pair an unselected pixel loaded the column with 3.43 fF (idle_column
+bench, typical, schematic) against the 3 fF budget. With fb closed, inn
+follows the column, so M2 hangs its gate and the tail node behind it on
+the column. The pair became 1.6/0.45 um in two fingers with a shared drain,
+the select switch 0.6/0.5 um and the mirror 0.8/0.4 um in two fingers. The
+bench reads 2.76 to 2.98 fF over the five corners and 3.01 fF at ff, 3.0 V
+and 105 C (crossed corners, schematic), and the noise stays under 2.1 e-.

@@ -1,0 +1,12 @@
+Settling fit over the clip
+==========================
+
+The settling bench fits each held sample's PGA output with an exponential
+and a ramp up to its hold instant. Opened at the transfer's end, the high
+signal's window held the column's recovery from the clip that the gate's
+feedthrough drives it into, which is no exponential, and the fit read
+3.3 % with 70 % of drift (settling bench, slow_hot, schematic). The window
+now opens 2 us after the transfer, and the waveform is resampled evenly
+before the fit, because the simulator's steps crowd round the edges. The
+bench reads 0.21 % at slow_hot with tau = 1.0 us, matching the open-loop
+tau that the column gives.

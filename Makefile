@@ -54,6 +54,7 @@ test:
 signoff: cosim layout
 	signoff run signoff/channel.toml
 	signoff run signoff/core.toml
+	signoff run signoff/crossed.toml
 
 clean:
 	rm -rf build/cosim build/layout

@@ -5,8 +5,8 @@
 * rows: flush, then packets rising to the unity range's full scale
 .param tclk = 100n
 .param trow = {400*tclk}
-.param q0 = 6000  q1 = 0      q2 = 1250   q3 = 2500
-.param q4 = 3750  q5 = 5000   q6 = 6250   q7 = 7500
+.param q0 = 6000  q1 = 0      q2 = 1650   q3 = 3300
+.param q4 = 4950  q5 = 6600   q6 = 8250   q7 = 9900
 
 .include $ROOT/benches/core_rig.inc
 

@@ -269,7 +269,7 @@ def row_figures(text, run, rows):
             for row in rows}
 
 
-def channel_figures(text, dark_row=1, bright_row=3):
+def channel_figures(text, dark_row=0, bright_row=2):
     rows = row_figures(text, "row", [dark_row, bright_row])
     dark, bright = rows[dark_row], rows[bright_row]
     return {"read_errors": read_errors(dark["high"], dark["unity"],

@@ -6,8 +6,8 @@
 * fills from the pinning level vpin - Vt (1.15 to 1.3 V with vpin = 2.0 V)
 * down to about -0.27 V, where the transfer gate's off barrier gives way, so
 * a larger packet spills over the gate into fd and the well keeps its full
-* charge: 8,800 e- at typical, 9,300 e- at slow_cold and 7,900 e- at
-* fast_hot, near the unity range's full scale.
+* charge: about 9,800 e- at typical, 10,300 e- at slow_cold and 8,900 e-
+* at fast_hot, near the unity range's full scale on the drawn core.
 *
 * Above the pinning level pd keeps only the well's source overlap and the
 * transfer gate's overlap, about 0.16 fF, which the gate's subthreshold
@@ -30,7 +30,7 @@ sempty  vtop    pd      empty   vss     photodiode_empty
 .model photodiode_empty sw (vt=0.5 vh=0.1 ron=1k roff=1e18)
 
 xrpin   vpin    gate    vss             rppd         w=0.5u  l=20u $ keeps the well gate quiet
-xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=1.6u  $ full well of 8,000 to 9,000 e-
+xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=1.8u  $ full well of 9,000 to 10,500 e-
 +       as=1e-49 ad=1e-49 ps=1e-43 pd=1e-43
 
 .ends

@@ -193,14 +193,10 @@ def draw(layout):
     kit.box(layout, cell, "Metal1", 0.0, VDDA_Y[0], WIDTH, VDDA_Y[1])
     kit.device(layout, cell, "ptap1", {"w": kit.size(WIDTH - 1.0), "l": "0.6u"}, 0.5, VSS_Y[0] + 0.2)
 
-    for port, (metal, x, y) in PORTS.items():
-        kit.label(layout, cell, metal, port, x, y)
+    kit.label_ports(layout, cell, PORTS)
 
     return cell
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    top = draw(layout)
-    os.makedirs("build/layout", exist_ok=True)
-    kit.write(layout, top, "build/layout/colbias.gds")
+    kit.write_block(draw, "colbias")

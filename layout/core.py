@@ -149,7 +149,7 @@ def draw(layout):
     wire("Metal3", x, bottom, x, top, 0.4)
     label("Metal3", "pout", x, (bottom + top) / 2.0)
 
-    # coltail: under the pixel's vss rail, over to the colbias
+    # coltail: under the pixel's vdda rail, over to the colbias
     _, x1, y1 = port("pixel", "coltail")
     _, x2, y2 = port("colbias", "coltail")
     wire("Metal2", x1, TAIL_Y, x1, y1)

@@ -2,6 +2,8 @@
 # kit.py   SG13G2 layers and drawing primitives
 # ============================================================================
 
+import os
+
 import pya
 
 # ----------------------------------------------------------------------------
@@ -209,3 +211,18 @@ def dummy(layout, cell, row, rail_y):
     middle = (x1 + x2) / 2.0
     box(layout, cell, "Cont", middle - 0.08, contact - 0.08, middle + 0.08, contact + 0.08)
     box(layout, cell, "Metal1", row.strips[0] - 0.08, metal[0], row.strips[-1] + 0.08, metal[1])
+
+
+def label_ports(layout, cell, ports, skip=()):
+    """Labels every port of a PORTS table at its own point."""
+    for port, (metal, x, y) in ports.items():
+        if port not in skip:
+            label(layout, cell, metal, port, x, y)
+
+
+def write_block(draw, name):
+    """Draws one block alone and writes build/layout/NAME.gds."""
+    layout = new_layout()
+    top = draw(layout)
+    os.makedirs("build/layout", exist_ok=True)
+    write(layout, top, f"build/layout/{name}.gds")

@@ -318,14 +318,10 @@ def draw(layout):
     # Ports
     # --------------------------------------------------------------------
 
-    for port, (metal, x, y) in PORTS.items():
-        kit.label(layout, cell, metal, port, x, y)
+    kit.label_ports(layout, cell, PORTS)
 
     return cell
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    top = draw(layout)
-    os.makedirs("build/layout", exist_ok=True)
-    kit.write(layout, top, "build/layout/pga.gds")
+    kit.write_block(draw, "pga")

@@ -45,7 +45,7 @@ vfbb2   fbb2    0       pulse(0 {vdd} 36u 5n 5n 3.99u 40u)
 vtx     txs     txs0    pulse(0 {vtg} 12u 5n 5n 1.995u 40u)
 
 * start-up flush
-* A packet of 10,000 e- at 0.2 us is emptied by one extra transfer pulse at
+* A packet of 1,600 e- at 0.2 us is emptied by one extra transfer pulse at
 * 1 us, with fd still in reset. The operating point leaves the well empty at
 * its pinning level, where the rising gate lifts pd above the channel and a
 * small packet would never move, and a full transfer leaves pd at the channel
@@ -86,12 +86,14 @@ rcount  count   0       1e18
 .ic v(count)=0
 
 * exposure at 30 us of the row before each measured row
-* rows: 0 dark, 1 (0 e-), 2 (200), 3 (10000), 4 (0), 5 (10000), 6 (200), 7 (2000)
-.param i200={200*q/texp} i10k={10000*q/texp} i2k={2000*q/texp}
-iph     pd      0       pwl(0 0 0.2u 0 0.3u {i10k} 0.6u {i10k} 0.7u 0
+* rows: 0 dark, 1 (0 e-), 2 (200), 3 (8000), 4 (0), 5 (8000), 6 (200), 7 (2000)
+* The bright packets stay under the bench photodiode's full well at every
+* corner, near the unity range's full scale.
+.param i200={200*q/texp} i8k={8000*q/texp} i2k={2000*q/texp}
+iph     pd      0       pwl(0 0 0.2u 0 0.3u {i8k} 0.6u {i8k} 0.7u 0
 +                           70u 0 70.1u {i200} 72u {i200} 72.1u 0
-+                           110u 0 110.1u {i10k} 112u {i10k} 112.1u 0
-+                           190u 0 190.1u {i10k} 192u {i10k} 192.1u 0
++                           110u 0 110.1u {i8k} 112u {i8k} 112.1u 0
++                           190u 0 190.1u {i8k} 192u {i8k} 192.1u 0
 +                           230u 0 230.1u {i200} 232u {i200} 232.1u 0
 +                           270u 0 270.1u {i2k} 272u {i2k} 272.1u 0)
 
@@ -108,8 +110,8 @@ meas tran c0da   find v(count) at=51.9u
 meas tran c0db   find v(count) at=55u
 meas tran c200da find v(count) at=91.9u
 meas tran c200db find v(count) at=95u
-meas tran c10ka  find v(count) at=131.9u
-meas tran c10kb  find v(count) at=135u
+meas tran c8ka   find v(count) at=131.9u
+meas tran c8kb   find v(count) at=135u
 meas tran c0ba   find v(count) at=171.9u
 meas tran c0bb   find v(count) at=175u
 meas tran c200ba find v(count) at=251.9u
@@ -120,7 +122,7 @@ meas tran c2kb   find v(count) at=295u
 let e = 1.602e-19
 let n0d   = (c0db-c0da)*1e-15/e
 let n200d = (c200db-c200da)*1e-15/e
-let n10k  = (c10kb-c10ka)*1e-15/e
+let n8k   = (c8kb-c8ka)*1e-15/e
 let n0b   = (c0bb-c0ba)*1e-15/e
 let n200b = (c200bb-c200ba)*1e-15/e
 let n2k   = (c2kb-c2ka)*1e-15/e
@@ -131,7 +133,7 @@ let err[1] = abs(n200d-200)/200*100
 let err[2] = abs(n0b)/200*100
 let err[3] = abs(n200b-200)/200*100
 let err[4] = abs(n2k-2000)/2000*100
-let err[5] = abs(n10k-10000)/10000*100
+let err[5] = abs(n8k-8000)/8000*100
 let worst = vecmax(err)
 
 * ----------------------------------------------------------------------------
@@ -150,9 +152,9 @@ echo "moved_200_after_dark_e = $&n200d"
 echo "moved_0_after_bright_e = $&n0b"
 echo "moved_200_after_bright_e = $&n200b"
 echo "moved_2000_e = $&n2k"
-echo "moved_10000_e = $&n10k"
+echo "moved_8000_e = $&n8k"
 echo "transfer_error_pct = $&worst"
 echo "fd_cap_ff = $&fdcap"
-echo "fd_low_10000_v = $&fdlow"
+echo "fd_low_8000_v = $&fdlow"
 .endc
 .end

@@ -9,9 +9,12 @@ Drawn core
 core, and wires them with straight runs. The pixel sits at the top of the
 column line, the column bias beside the line, then the PGA, mirrored so
 that its input faces the pixel's output and its output lands on the hold
-bank's input, and the hold bank at the bottom. vss and vdda run as Metal4
+bank's input, and the hold bank at the bottom. The hold bank's four nodes
+are shielded from each other by grounded TopMetal1 between the plates and
+grounded lines between their tracks and buses, which took the crosstalk
+between held nodes from 2.4 to 4.1 fF down to a few aF. vss and vdda run as Metal4
 straps on the right with a via stack onto every block's Metal1 rails. The
-core measures 85 by 165 um and is shown in ``doc/core_layout.png``, made by
+core measures 94 by 164 um and is shown in ``doc/core_layout.png``, made by
 ``layout/plot.py``.
 
 Each block has its own script, ``layout/pixel.py``, ``colbias.py``,
@@ -28,8 +31,8 @@ The matched devices are drawn as follows.
 ==========  =========================================================
 Block       Matching
 ==========  =========================================================
-pixel       pair xm2 xm1 xm1 xm2 and mirror xm4 xm3 xm3 xm4, dummies at
-            both ends, one gate orientation
+pixel       pair xm1 xm1 xm2 xm2 and mirror xm3 xm3 xm4 xm4 with shared
+            drains, dummies at both ends, one gate orientation
 pga         pair and mirror xm1 xm2 xm2 xm1 with dummies; C1, C2 and the
             Miller capacitor from one 200 fF cap_cmim unit, C1 and C2 in
             one row
@@ -49,7 +52,8 @@ extracted core in every bench that includes it. The PGA's own loop bench
 breaks the loop between its two subcircuits, which a flat extraction does
 not keep, so that bench takes the PGA's schematic.
 
-One layout fault is planted: a second drop of the column line down the
-pixel's centre line, over the fd strip, as a designer could draw it to
-shorten the column. It adds about 30 aF from fd to the column, which the
-extracted_pixel bench reads as 34 % of C_FD against the 5 % row.
+One layout fault is planted: the column line carried on up through the
+pixel to its top edge along the centre line, as the next pixel of a column
+would take it, straight over the fd strip. It adds 25 aF from fd to the
+column, which the extracted_pixel bench reads as 30 % of C_FD against the
+5 % row (slow_cold).

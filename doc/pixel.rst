@@ -29,12 +29,12 @@ Each comes from the run that the README's results table names.
 ======================================  ==================
 Figure                                  Value
 ======================================  ==================
-Open-loop gain A, secant of 200 e-      20 to 24
-Open-loop C_FD                          2.1 to 2.4 fF
-Gain ratio, high to unity               17.7 to 20.7
-High-range noise, CDS at 9 us           1.6 to 2.4 e- rms
-fd leakage, dark row, fast_hot          26 fA
-fd-to-column coupling (A - 1) Cc        2.5 to 2.7 % of C_FD
+Open-loop gain A at the held level      21 to 27
+Open-loop C_FD                          2.34 to 2.63 fF
+Gain ratio, high to unity               18.8 to 24.7
+High-range noise, CDS at 9 us           1.59 to 2.46 e- rms
+fd leakage, dark row, fast_hot          25.8 fA
+fd-to-column coupling                   none extracted
 ======================================  ==================
 
 2. Ports
@@ -62,11 +62,15 @@ azb      in      auto-zero switch, low closes
 3. Layout
 =========
 
-``layout/pixel.py`` draws the cell from the kit's PCells. The pair is drawn
-xm2 xm1 xm1 xm2 between dummies, so the two xm1 gates are joined on the
-centre line and fd is one short Metal1 strip from their poly bar down to the
-shared drain of the transfer gate and the reset NMOS. vss metal runs
-between fd and the out and mir drains. The photodiode joins the transfer
+``layout/pixel.py`` draws the cell from the kit's PCells. The mirror sits
+at the bottom beside the vdda rail, the fb and az switches above it, then
+the pair and the fd cluster at the top under the vss rail. The pair is drawn
+xm1 xm1 xm2 xm2 and the mirror xm3 xm3 xm4 xm4 between dummies, so the xm2
+and xm4 drains are each one shared diffusion on a single straight column
+line, with the switches' column strip on the same line, and the column
+leaves through a 2 um riser at the bottom. fd is one short Metal1 strip from
+the xm1 gates' poly bar up to the shared drain of the transfer gate and the
+reset NMOS, and no column wire comes above the pair. The photodiode joins the transfer
 gate's source contact directly, because any run of pd beside tx lets the
 gate's edge drag charge out of an empty photodiode. The cell is shown in
 ``doc/pixel_layout.png``, made by ``layout/plot.py`` from the GDS that

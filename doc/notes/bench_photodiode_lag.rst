@@ -17,9 +17,10 @@ reset, removed the lag but left the next packet to refill the drained
 node, so a 200 e- packet read 44 % low. A bench switch that holds pd at
 vrst until the supplies are up leaves the photodiode empty above the
 gate's channel, and it is kept: dark rows read before any packet show no
-lag (1 to 8 mV at every corner), and a 6,000 e- priming packet fills the
-node before a measured packet. The pd label of the drawn core sits on the
+lag (-11.8 to 4.6 mV of high-range output over the channel bench's eleven
+runs, extracted core), and a 6,000 e- priming packet fills the node before
+a measured packet. The pd label of the drawn core sits on the
 transfer gate's source contact, because an earlier core that ran pd 40 um
 beside tx to its edge put 2.2 fF from tx on pd and no packet moved at all.
 
-The runs named are of the core_ratio bench on the core rig at reltol 1e-4.
+The runs named are of the core_ratio bench on the core rig at reltol 1e-4 unless another bench is named.

@@ -56,7 +56,7 @@ run that now covers it.
      - Noise budget low by about 2x at fast_hot with a 2 um2 pair.
      - major
      - Input pair near W/L = 1.4/0.75 um for about 4 fF open-loop fd
-       capacitance, later 1.6/0.45 um at about 2.2 fF (finding 9).
+       capacitance, later 1.6/0.5 um at about 2.4 fF (finding 9).
      - noise bench at every corner, on the extracted core's fd
        capacitance.
    * - 5
@@ -159,7 +159,7 @@ circuits and benches, and each is covered by the bench or run named.
        in electrons scales with it. About 35 fA of fd leakage at 105 C
        added about 1.4 e-. The noise row failed at both hot corners.
      - major
-     - No capacitor on fd, pair 1.6/0.45 um near the flicker optimum,
+     - No capacitor on fd, pair 1.6/0.5 um near the flicker optimum,
        mirror gm under half the pair's, reset PMOS in its own well at
        vrst and a CMOS reset that leaves fd near vrst.
      - noise bench at every corner on the extracted C_FD (printed as

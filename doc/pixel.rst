@@ -31,7 +31,7 @@ Figure                                  Value
 ======================================  ==================
 Open-loop gain A at the held level      21 to 27
 Open-loop C_FD                          2.34 to 2.63 fF
-Gain ratio, high to unity               18.8 to 24.7
+Gain ratio, high to unity               19.6 to 26.0
 High-range noise, CDS at 9 us           1.59 to 2.46 e- rms
 fd leakage, dark row, fast_hot          25.8 fA
 fd-to-column coupling                   none extracted

@@ -10,14 +10,14 @@
 * The pair's gate is about half of the open-loop fd capacitance, near the
 * flicker optimum. L is near the shortest drawable, so that the pair's own
 * output conductance holds the open-loop gain between 24 and 30.
-xm1     mir     fd      tail    vss     sg13_hv_nmos w=1.6u  l=0.5u  ng=2    $ 0.8 um2, near the flicker optimum at 2.2 fF of fd
+xm1     mir     fd      tail    vss     sg13_hv_nmos w=1.6u  l=0.5u  ng=2    $ 0.8 um2, near the flicker optimum at 2.4 fF of fd
 xm2     out     inn     tail    vss     sg13_hv_nmos w=1.6u  l=0.5u  ng=2    $ matched to M1, drain shared by two fingers
 
 * mirror load, diode on the fd side
 * Its gm is under half the pair's, so its flicker noise reaches fd divided
-* by four or more, while its overdrive of about 0.35 V keeps M4 saturated
-* with the column at vdda - 0.4 V. Two fingers share one drain to keep the
-* junction on the column small.
+* by four or more, while its saturation voltage of 0.25 to 0.33 V keeps M4
+* saturated with the column at vdda - 0.4 V. Two fingers share one drain to
+* keep the junction on the column small.
 xm3     mir     mir     vdda    vdda    sg13_hv_pmos w=0.8u  l=0.4u  ng=2    $ gm under half the pair's, saturated to vdda - 0.4 V
 xm4     out     mir     vdda    vdda    sg13_hv_pmos w=0.8u  l=0.4u  ng=2    $ matched to M3, shared drain
 
@@ -35,9 +35,11 @@ xmrstn  fd      rst     vrst    vss     sg13_hv_nmos w=0.3u  l=0.45u         $ l
 +       as=0.102p ps=1.28u ad=0.051p pd=0.64u
 
 * transfer gate
-* The photodiode is the source, so there is no n+ source diffusion. The
-* shortest drawable gate holds the least channel charge, which returns to
-* fd and pd when it opens. Half of the shared fd diffusion is its drain.
+* The photodiode is the source. The schematic leaves the source junction to
+* the bench photodiode (as near zero), and the drawn gate's own source
+* diffusion comes in with the extraction. The shortest drawable gate holds
+* the least channel charge, which returns to fd and pd when it opens. Half of
+* the shared fd diffusion is its drain.
 xmtx    fd      tx      pd      vss     sg13_hv_nmos w=0.3u  l=0.45u         $ least drawable, least channel charge
 +       as=1e-49 ps=1e-43 ad=0.051p pd=0.64u
 

@@ -413,9 +413,9 @@ def test_expand_leaves_out_cells_of_the_netlist():
 
 
 def test_netlist_cells_tells_extracted_from_schematic():
-    cells, flat = noise.netlist_cells(os.path.join(CASES, "netlists", "extracted.spice"))
+    cells, flat = noise.netlist_cells(os.path.join(CASES, "netlists", "flat_core.spice"))
     assert cells == {"core", "lvlshift"} and flat
-    cells, flat = noise.netlist_cells(os.path.join(CASES, "netlists", "schematic.spice"))
+    cells, flat = noise.netlist_cells(os.path.join(CASES, "netlists", "nested_core.spice"))
     assert cells == {"core", "pixel"} and not flat
 
 
@@ -460,7 +460,7 @@ def test_coupling_sums_both_orders(tmp_path):
 
 def test_coupling_without_the_net_fails():
     with pytest.raises(measure.MeasureError):
-        extracted_pixel.coupling(os.path.join(CASES, "netlists", "schematic.spice"), "xpix_fd", "col")
+        extracted_pixel.coupling(os.path.join(CASES, "netlists", "nested_core.spice"), "xpix_fd", "col")
     with pytest.raises(measure.MeasureError):
-        extracted_pixel.coupling(os.path.join(CASES, "netlists", "schematic.spice"), "xpix_fd", "col",
+        extracted_pixel.coupling(os.path.join(CASES, "netlists", "nested_core.spice"), "xpix_fd", "col",
                                  cell="missing")

@@ -24,7 +24,7 @@ CI runs.
 
 - The core's ratio bench stopped on a timestep at ff_wcs, fs_cold and
   ss_highv_cold during the priming transfer (see the note on it). The core
-  rig's solver settings were changed, and the gain ratio reads 19.0 to 25.4
+  rig's solver settings were changed, and the gain ratio reads 18.5 to 24.6
   at the crossings (signoff run, crossed, CI run).
 - An unselected pixel loaded the column with 3.01 fF at ff_lowv_hot on the
   schematic, which the narrower mirror took to 2.96 fF. On the extracted

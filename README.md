@@ -40,17 +40,17 @@ The drawn core is described in doc/layout.rst and shown in doc/core_layout.png (
 
 ## 2. Results
 
-Every figure below comes from the CI run of this commit on a clean clone (`bash .ci/run`, three `signoff run`s). The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
+Every figure below comes from the last CI run on a clean clone (`bash .ci/run`, three `signoff run`s), after which only documents and comments changed. The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst corner), extracted core | Met |
 |---|---|---|---|
-| Gain ratio, 200 e-, dark subtracted | at least 10 | 18.8 (slow_hot), 24.7 at best | yes |
-| Gain ratio on the core alone (core.toml) | at least 10 | 18.8 (slow_hot) | yes |
+| Gain ratio, 200 e-, dark subtracted | at least 10 | 19.6 (slow_hot), 26.0 at best | yes |
+| Gain ratio on the core alone (core.toml) | at least 10 | 19.6 (slow_hot) | yes |
 | Unity swing at fd, slow_cold | at least 0.7 V | 0.718 V | yes |
 | Unity linearity, slow_cold | at most 1 %FS | 0.077 %FS | yes |
-| Settling of the held samples, slow_hot | at most 0.5 % | 0.23 % | yes |
-| High-range dark output, mismatch sigma at fd | at most 0.5 mV | see the note below the table | yes |
-| High-range gain, mismatch sigma/mean | at most 0.08 | see the note below the table | yes |
+| Settling of the held samples, slow_hot | at most 0.5 % | 0.24 % | yes |
+| High-range dark output, mismatch sigma at fd | at most 0.5 mV | 0.0022 mV (30 samples) | yes |
+| High-range gain, mismatch sigma/mean | at most 0.08 | 0.0069 (30 samples) | yes |
 | High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.59 at best | yes |
 | High-range noise, stretch | at most 1.5 e- rms | 1.59 e- (fast_cold) at best | no (stretch) |
 | Power per column, typical | at most 260 uW | 187 uW | yes |
@@ -60,7 +60,7 @@ Every figure below comes from the CI run of this commit on a clean clone (`bash 
 | PGA phase margin, worse phase | at least 60 deg | 78.4 deg (fast_hot) | yes |
 | Column at the end of the high reset | 1.6 V to vdda - 0.4 V | 2.44 to 2.49 V, 0.15 V of room (slow_cold) | yes |
 | Room from 200 e- to the PGA clip | at least 0 V | 0.60 V (slow_cold) | yes |
-| Range outputs of 200 e-, high and unity | positive | 351 mV and 18.7 mV (slow_hot) | yes |
+| Range outputs of 200 e-, high and unity | positive | 351 mV and 17.9 mV (slow_hot) | yes |
 | fd-to-column coupling, (A - 1) Cc / C_FD, cold corners | at most 5 % | 0 (no coupling extracted) | yes |
 | Open-loop column tau, slow_hot | at most 1.2 us | 1.02 us | yes |
 | Hold droop over 30 us, fast_hot | at most 1 mV | 0.43 mV | yes |
@@ -68,10 +68,10 @@ Every figure below comes from the CI run of this commit on a clean clone (`bash 
 | Level shifter output errors, 1.08 and 1.32 V logic | 0 | 0 (10 runs) | yes |
 | Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | no, three attempts |
 | fd leakage in a dark row, fast_hot | at most 10 fA | 25.8 fA | no, three attempts |
-| Dark row after four unity full scales | 0 misses | 2 misses, 1.74 V and 113 mV (fast_hot) | no, three attempts |
-| Transfer of 0 to 8,000 e- after priming | within 2 % | 74 to 126 % | no, out of reach |
+| Dark row after four unity full scales | 0 misses | 2 misses, 1.73 V and 111 mV (fast_hot) | no, three attempts |
+| Transfer of 0 to 8,000 e- after priming | within 2 % | 72 to 82 % | no, out of reach |
 
-DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst (doc/notes/crossed_corners.rst). The extracted open-loop C_FD reads 2.34 to 2.63 fF, and the open-loop gain at the held level 21 to 27 (noise bench). The channel bench reads a high-range dark output of -11.8 to 4.6 mV and a unity dark output under 0.8 mV over its eleven runs, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V.
+DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, with a gain ratio of 18.5 to 24.6 (doc/notes/crossed_corners.rst). The extracted open-loop C_FD reads 2.34 to 2.63 fF, and the open-loop gain at the held level 21 to 27 (noise bench). The channel bench reads a high-range dark output of -11.8 to 4.6 mV and a unity dark output under 0.8 mV over its eleven runs, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V.
 
 The bench photodiode is a lumped model, and above its pinning level it keeps a node of 0.3 to 0.35 fF on the drawn pixel that every transfer drains a little further. That node causes the transfer row's misses and most of the overload row's (doc/notes/bench_photodiode_lag.rst). The dark rows of every bench are therefore read before any packet, and measured packets follow a priming packet. The model, the sequencer's own bench and its flow are not built yet, so their rows have no figure.
 
@@ -96,4 +96,4 @@ Draw the core and its blocks into build/layout, and the plots in doc/:
     make layout
     make layout-plots
 
-The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). CI took TIME_TBD on 8 cores in its last clean-clone run.
+The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 13 minutes 11 seconds on 8 cores.

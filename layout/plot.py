@@ -26,7 +26,17 @@ def plot(layout, image, pixels):
     view.max_hier()
 
     box = view.cellview(0).cell.dbbox()
-    box = box.enlarged(MARGIN * max(box.width(), box.height()))
+    margin = MARGIN * max(box.width(), box.height())
+    box = box.enlarged(margin)
+
+    # caption along the bottom edge: which script and which GDS
+    caption = pya.Annotation()
+    caption.p1 = pya.DPoint(box.left + margin, box.bottom + margin / 2)
+    caption.p2 = pya.DPoint(box.right - margin, box.bottom + margin / 2)
+    caption.fmt = f"layout/plot.py, {layout} from make layout"
+    caption.style = pya.Annotation.StyleLine
+    view.insert_annotation(caption)
+
     scale = pixels / max(box.width(), box.height())
     width, height = round(box.width() * scale), round(box.height() * scale)
     view.save_image_with_options(image, width, height, 0, 1, 0, box, False)

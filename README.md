@@ -73,6 +73,8 @@ Every figure below comes from the last CI run on a clean clone (`bash .ci/run`, 
 
 DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, with a gain ratio of 18.5 to 24.6 (doc/notes/crossed_corners.rst). The extracted open-loop C_FD reads 2.34 to 2.63 fF, and the open-loop gain at the held level 21 to 27 (noise bench). The channel bench reads a high-range dark output of -11.8 to 4.6 mV and a unity dark output under 0.8 mV over its eleven runs, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V.
 
+The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The ratio, linearity, settling, mismatch, noise and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
+
 The bench photodiode is a lumped model, and above its pinning level it keeps a node of 0.3 to 0.35 fF on the drawn pixel that every transfer drains a little further. That node causes the transfer row's misses and most of the overload row's (doc/notes/bench_photodiode_lag.rst). The dark rows of every bench are therefore read before any packet, and measured packets follow a priming packet. The model, the sequencer's own bench and its flow are not built yet, so their rows have no figure.
 
 Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.

@@ -40,7 +40,7 @@ The drawn core is described in doc/layout.rst and shown in doc/core_layout.png (
 
 ## 2. Results
 
-Every figure below comes from the last CI run on a clean clone (`bash .ci/run`, three `signoff run`s), after which only documents and comments changed. The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
+Every figure below comes from the last CI run on a clean clone (`bash .ci/run`, three `signoff run`s). The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst corner), extracted core | Met |
 |---|---|---|---|
@@ -98,4 +98,4 @@ Draw the core and its blocks into build/layout, and the plots in doc/:
     make layout
     make layout-plots
 
-The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 13 minutes 11 seconds on 8 cores.
+The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 14 minutes 27 seconds on 8 cores.

@@ -30,7 +30,7 @@ sempty  vtop    pd      empty   vss     photodiode_empty
 .model photodiode_empty sw (vt=0.5 vh=0.1 ron=1k roff=1e18)
 
 xrpin   vpin    gate    vss             rppd         w=0.5u  l=20u $ keeps the well gate quiet
-xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=1.8u  $ full well of 9,000 to 10,500 e-
+xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=1.8u  $ full well of 8,700 to 10,600 e- over the corners
 +       as=1e-49 ad=1e-49 ps=1e-43 pd=1e-43
 
 .ends

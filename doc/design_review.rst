@@ -203,7 +203,7 @@ circuits and benches, and each is covered by the bench or run named.
        clips 200 e- at slow_cold.
      - major
      - The dark rows are read while the bench photodiode is still empty
-       from power-up. A is 20 to 22, under 14 C_FD, and the ratio bench
+       from power-up. A is 21 to 27, under 14 C_FD, and the ratio bench
        prints the room to the PGA's clip.
      - channel bench at every corner and logic supply, and the project's
        high_clip_margin row.
@@ -221,7 +221,7 @@ circuits and benches, and each is covered by the bench or run named.
      - A core-level row testbench with the switches driven from the
        testbench, at reltol 1e-4, for mismatch, noise, linearity,
        settling, overload and the gain ratio; the channel bench reads
-       four rows.
+       three rows.
      - the CI run's measured time in the README.
    * - 17
      - Switches 0.15 um wide cannot be drawn.

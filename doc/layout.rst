@@ -56,4 +56,5 @@ One layout fault is planted: the column line carried on up through the
 pixel to its top edge along the centre line, as the next pixel of a column
 would take it, straight over the fd strip. It adds 25 aF from fd to the
 column, which the extracted_pixel bench reads as 30 % of C_FD against the
-5 % row (slow_cold).
+5 % row (slow_cold, extracted, on a patched copy). CI plants it and finds it
+caught.

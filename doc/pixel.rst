@@ -11,7 +11,7 @@ inn on M2. The PMOS mirror (0.8/0.4 um, two fingers) takes its diode on
 the M1 side, so the column follows out = A (fd - inn). A select switch
 (0.6/0.5 um) joins the tail to the column bias's 10 uA sink. Nothing is
 added on fd: its open-loop capacitance is the pair's gate, the switches'
-junctions and the wiring, 2.2 fF on the drawn pixel.
+junctions and the wiring, 2.34 to 2.63 fF on the drawn pixel.
 
 The reset is a CMOS pair of the least drawable devices, a PMOS (0.3/0.4 um)
 in its own n-well at vrst and an NMOS (0.3/0.45 um) that shares the

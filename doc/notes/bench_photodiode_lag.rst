@@ -5,10 +5,12 @@ Above its pinning level the bench photodiode is a node of about 0.16 fF
 (the transfer gate's overlap and the well's), and 0.3 to 0.35 fF once the
 gate's drawn source junction and wiring are on it. Every transfer pulse
 drains that node a little further along the gate's subthreshold curve, by
-C nVT ln((k + 1)/k) at the k-th row after a lit row. On the drawn core a
-dark row right after a lit row moved about 75 e-, and 2,000 e- after power-up
-never left the photodiode, because the gate's edge lifted the node above
-its own channel (core_ratio bench, typical, extracted).
+C nVT ln((k + 1)/k) at the k-th row after a lit row. On the drawn core,
+with pd still run to the core's edge, a dark row right after a lit row
+moved about 85 e- (noise bench's transient, typical, extracted). With pd
+labelled in place and the photodiode emptied at power-up, 2,000 e- never
+left it, because the gate's edge lifted the node above its own channel
+(core_ratio bench, typical, extracted).
 
 Three changes were tried. A negative capacitor that cancels part of the
 gate's overlap cut the lag by a third at most and over-corrected at full

@@ -21,3 +21,7 @@ operating point and to electrons by the fd capacitance of the same
 analysis.
 
 The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.
+
+The transient now uses a 200 e- packet after a priming packet, and the
+.noise deck holds fd and inn at the transient's levels just before the
+reference is held (see the note on the held operating point).

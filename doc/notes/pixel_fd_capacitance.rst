@@ -15,3 +15,7 @@ reads 3.8 to 4.4 fF open loop over the corners (4.1 fF at typical), from the
 fd step of a 200 e- packet.
 
 The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.
+
+The MIM capacitor on fd was later removed, because the high-range noise in
+electrons scales with C_FD. The drawn pixel reads 2.34 to 2.63 fF open loop
+(noise bench, CI run, extracted core).

@@ -16,3 +16,8 @@ mirror left M4 with 0.5 V, at the edge of saturation. The mirror is now
 smaller pair must be checked on the noise bench.
 
 The figures in this note come from signoff sim runs of the benches it names, on the schematic netlists.
+
+The pair and mirror were later resized for noise and for the idle column
+load (pair 1.6/0.5 um, mirror 0.8/0.4 um, both in two fingers). The
+open-loop gain at the held level now reads 21 to 27 (noise bench, CI run,
+extracted core).

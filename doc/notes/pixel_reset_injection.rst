@@ -8,3 +8,7 @@ leaves. The 0.3/0.6 um reset PMOS puts part of its channel charge and its
 overlap charge on fd when rstb rises, about 190 mV on 4 fF. The switch is
 now 0.15/0.4 um, and the ratio bench reads the column at 2.52 to 2.58 V over
 the corners, with 71 mV of room at slow_hot.
+
+The 0.15 um switch could not be drawn, and with the MIM capacitor gone the
+lift doubled. The reset is now a CMOS pair of 0.3 um devices (see the note
+on the CMOS reset).

@@ -8,5 +8,6 @@ feedthrough drives it into, which is no exponential, and the fit read
 3.3 % with 70 % of drift (settling bench, slow_hot, schematic). The window
 now opens 2 us after the transfer, and the waveform is resampled evenly
 before the fit, because the simulator's steps crowd round the edges. The
-bench reads 0.21 % at slow_hot with tau = 1.0 us, matching the open-loop
-tau that the column gives.
+bench reads 0.24 % at slow_hot with a fitted tau near 1.0 us, matching the
+open-loop tau of 1.02 us that the column gives (settling bench, CI run,
+extracted core).

@@ -5,11 +5,11 @@
 NGSPICE   ?= ngspice
 KLAYOUT   ?= klayout
 PDK_TECH  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-RTL       := $(wildcard rtl/*.sv)
+RTL       := rtl/row_sequencer.sv rtl/sequencer_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/sequencer_cosim.so
 
-.PHONY: cosim layout layout-plots channel test signoff clean
+.PHONY: cosim layout layout-plots channel logic flow curves test signoff clean
 
 # ----------------------------------------------------------------------------
 # Sequencer library for d_cosim
@@ -47,6 +47,22 @@ layout-plots: layout
 channel: cosim
 	signoff sim signoff/channel.toml channel --corner typical
 	cat build/signoff/channel.sim.channel/spec/channel/typical/post.log
+
+# sequencer testbench around the channel model and the reset test
+logic:
+	python3 benches/logic.py
+
+# sequencer through the stock OpenROAD flow into build/flow
+flow:
+	python3 flow/run.py
+
+# datasheet curves from the model with the typical corner's figures
+# (doc/transfer.png, doc/snr.png, doc/noise_spectrum.png, doc/curves.txt)
+curves:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/channel.toml model --corner typical --out build/sim/curves
+	python3 benches/curves.py build/sim/curves/spec/model/typical \
+	    "signoff sim signoff/channel.toml model --corner typical, extracted core"
 
 test:
 	python3 -m pytest -q tests

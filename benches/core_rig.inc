@@ -30,21 +30,21 @@ vrst0   rst_a   0       {vdd}
 vrst1   rst_b   rst_a   pulse(0 {-vdd} {tstart+40*tclk} {edge} {edge} {231*tclk-edge} {trow})
 vrst2   rst_s   rst_b   pulse(0 {-vdd} {tstart+290*tclk} {edge} {edge} {72*tclk-edge} {trow})
 
-* auto-zero closed [0, 210)
+* auto-zero closed [0, 211)
 vazb0   azb_a   0       {vdd}
-vazb1   azb_s   azb_a   pulse(0 {-vdd} {tstart} {edge} {edge} {210*tclk-edge} {trow})
+vazb1   azb_s   azb_a   pulse(0 {-vdd} {tstart} {edge} {edge} {211*tclk-edge} {trow})
 
-* feedback open [50, 211)
-vfbb    fbb_s   0       pulse(0 {vdd} {tstart+50*tclk} {edge} {edge} {161*tclk-edge} {trow})
+* feedback open [50, 212)
+vfbb    fbb_s   0       pulse(0 {vdd} {tstart+50*tclk} {edge} {edge} {162*tclk-edge} {trow})
 
 * transfer [121, 140), on the vtg rail
 vtx     tx_s    0       pulse(0 {vtgate} {tstart+121*tclk} {edge} {edge} {19*tclk-edge} {trow})
 
-* PGA reset open [110, 211) and [260, 362)
+* PGA reset open [110, 212) and [260, 362)
 vprst0  prst_a  0       {vdd}
-vprst1  prst_b  prst_a  pulse(0 {-vdd} {tstart+110*tclk} {edge} {edge} {101*tclk-edge} {trow})
+vprst1  prst_b  prst_a  pulse(0 {-vdd} {tstart+110*tclk} {edge} {edge} {102*tclk-edge} {trow})
 vprst2  prst_s  prst_b  pulse(0 {-vdd} {tstart+260*tclk} {edge} {edge} {102*tclk-edge} {trow})
-vprstb1 prstb_a 0       pulse(0 {vdd} {tstart+110*tclk} {edge} {edge} {101*tclk-edge} {trow})
+vprstb1 prstb_a 0       pulse(0 {vdd} {tstart+110*tclk} {edge} {edge} {102*tclk-edge} {trow})
 vprstb2 prstb_s prstb_a pulse(0 {vdd} {tstart+260*tclk} {edge} {edge} {102*tclk-edge} {trow})
 
 * hold gates: hr [112, 120), hs [190, 210), lr [262, 270), ls [340, 360)

@@ -53,5 +53,21 @@ while row < rows
   echo {$run}_fdt_$r = $&fdtransfer
   echo {$run}_fdu_$r = $&fdreset
   echo {$run}_col_$r = $&vcol
+
+  * the column's span and clip, fd while the transfer gate is on
+  unlet vcola vcolx vcoln vfdk
+  let ttxa = tstart + 11.95u * scale
+  let ttxb = tstart + 14.5u * scale
+  let ttxon = tstart + 13.9u * scale
+  let tsettle = tstart + 14.2u * scale
+  meas tran vcola find v(col) at=$&tafter > /dev/null
+  meas tran vcolx max v(col) from=$&ttxa to=$&ttxb > /dev/null
+  meas tran vcoln min v(col) from=$&tsettle to=$&tafter > /dev/null
+  meas tran vfdk  find v(xcore.xpix.fd) at=$&ttxon > /dev/null
+  let fdkick = vfdk - vfdb
+  echo {$run}_colafter_$r = $&vcola
+  echo {$run}_colmax_$r = $&vcolx
+  echo {$run}_colmin_$r = $&vcoln
+  echo {$run}_fdkick_$r = $&fdkick
   let row = row + 1
 end

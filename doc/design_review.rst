@@ -188,9 +188,13 @@ circuits and benches, and each is covered by the bench or run named.
    * - 12
      - A model built from small-signal figures cannot agree within 3 %.
      - blocker
-     - The model takes the transferred charge, C_FD as charge over step
-       and A as a secant.
-     - model bench, not built yet (listed as pending).
+     - The model takes the charge that lands on fd in the transfer, C_FD
+       of each range as a known test charge over its fd step, and A as a
+       secant over the column's span, all from one transistor row
+       sequence on the extracted core at the corner.
+     - model bench at every corner with the model_agreement row (0.01 to
+       0.34 %, sign-off run, extracted core), and the planted fault that
+       draws C1 as one unit.
    * - 13
      - The reset injection doubles with the smaller C_FD and lifts the
        column above vdda - 0.4 V.
@@ -228,3 +232,47 @@ circuits and benches, and each is covered by the bench or run named.
      - major
      - Every hv device at 0.3 um or wider and at the kit's least length.
      - LVS of core and of every block.
+
+4. Findings on the model and the sequencer
+==========================================
+
+The model bench, the sequencer's testbench and their first runs were read
+again as the first build was. Each case below was seen in a run or in the
+sequence table, and the fix is in the landed files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The charge through the transfer gate's source side is not the
+       charge on fd. An ammeter at pd gave 65 e- for the 200 e- row above
+       the dark row where the fd step gave about 112 e-, so C_FD read
+       1.31 fF (model bench, typical, extracted core).
+     - major
+     - A known 100 e- test charge on fd in each range gives C_FD, and the
+       transfer's charge is C_FD times its fd step.
+     - model bench at every corner (doc/notes/model_transfer_charge.rst).
+   * - 19
+     - The column's -3 dB point in AC gave tau of 0.62 to 0.70 us where
+       the column settles at 0.86 to 1.03 us, because fd follows the
+       column by about 1.1 % in the open loop.
+     - minor
+     - tau from the column's settling after the transfer in the
+       transistor row.
+     - model bench's tau_us against the settling bench's open-loop tau
+       (1.03 and 1.02 us at slow_hot).
+   * - 20
+     - az opened on the clock edge that takes hs, with fb still open. Its
+       charge on inn is multiplied by A into the column, and the order of
+       the two level shifters' edges within a clock is not kept.
+     - major
+     - az opens one clock after hs is taken, fb and pga_rst close one
+       clock later.
+     - sequencer testbench against the phase table; settling, ratio and
+       channel benches on the new timing.

@@ -29,10 +29,10 @@ Control   Closed or tracking (us)
 ========  ==========================================
 sel       0 to 36.1
 rst       idle to 4.0, 27.1 to 29.0, 36.2 to idle
-az        0 to 21.0
-fb        idle to 5.0, 21.1 to idle
+az        0 to 21.1
+fb        idle to 5.0, 21.2 to idle
 tx        12.1 to 14.0
-pga_rst   idle to 11.0, 21.1 to 26.0, 36.2 to idle
+pga_rst   idle to 11.0, 21.2 to 26.0, 36.2 to idle
 hr        11.2 to 12.0
 hs        19.0 to 21.0
 lr        26.2 to 27.0
@@ -46,6 +46,11 @@ closed and az open, unlike the first plan (fb open, az closed). With inn held
 at its auto-zero level an idle pixel's M2 conducts from vdda into a column
 below about 1.7 V (1.55 uA at 1.5 V, typical), while with inn on the column
 it cannot. tx opens at 14.0 us, so the high signal keeps its full 7 us to settle.
+
+az opens at 21.1 us, one clock after hs is taken. Its charge lands on inn,
+which the open loop multiplies by A into the column, and the level shifters
+of az and hs do not order their edges within a clock, so opening both on the
+same edge would let that step into hs. fb and pga_rst then close at 21.2 us.
 
 3. Co-simulation
 ================

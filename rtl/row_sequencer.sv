@@ -24,6 +24,9 @@ module row_sequencer (
 
   // A switch that closes after another opens waits one clock, so every
   // closing edge below sits one count after the opening edge it follows.
+  // az opens one clock after hs is taken, because its injection on inn moves
+  // the open-loop column by A times as much, and the two level shifters'
+  // edges are not ordered within a clock.
 
   localparam int unsigned ROW_LENGTH        = 400;
   localparam int unsigned COUNT_WIDTH       = $clog2(ROW_LENGTH);
@@ -37,20 +40,20 @@ module row_sequencer (
 
   localparam count_t      FB_ON             = 0;
   localparam count_t      FB_OFF            = 50;
-  localparam count_t      FB_UNITY_ON       = 211;
+  localparam count_t      FB_UNITY_ON       = 212;
 
   localparam count_t      RST_OFF           = 40;
   localparam count_t      RST_PULSE_ON      = 271;
   localparam count_t      RST_PULSE_OFF     = 290;
   localparam count_t      RST_IDLE_ON       = 362;
 
-  localparam count_t      AZ_OFF            = 210;
+  localparam count_t      AZ_OFF            = 211;
 
   localparam count_t      TX_ON             = 121;
   localparam count_t      TX_OFF            = 140;
 
   localparam count_t      PGA_RST_OFF       = 110;
-  localparam count_t      PGA_RST_UNITY_ON  = 211;
+  localparam count_t      PGA_RST_UNITY_ON  = 212;
   localparam count_t      PGA_RST_UNITY_OFF = 260;
   localparam count_t      PGA_RST_IDLE_ON   = 362;
 

@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# ============================================================================
+# datasheet_table.py   electrical table of the datasheet from a sign-off run
+# ============================================================================
+"""Writes doc/electrical.rst from the rows of signoff/channel.toml and the
+figures that a whole `signoff run` of it left in its spec/values.csv, and
+doc/model_table.rst from the model bench's runs in the same folder."""
+
+import csv
+import math
+import os
+import sys
+import tomllib
+
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+
+# what each bench simulates, read from its deck or script
+SOURCE = {
+    "ratio":           "extracted core",
+    "linearity":       "extracted core",
+    "settling":        "extracted core",
+    "mismatch":        "extracted core",
+    "noise":           "extracted core, .noise estimate",
+    "power":           "extracted core, schematic periphery, co-simulated sequencer",
+    "channel":         "extracted core, schematic periphery, co-simulated sequencer",
+    "pixel_loop":      "extracted pixel and colbias",
+    "pga_loop":        "schematic PGA",
+    "model":           "model against the extracted core",
+    "logic":           "RTL in Icarus",
+    "flow":            "routed sequencer, slow and fast Liberty",
+    "overload":        "extracted core",
+    "transfer":        "extracted pixel",
+    "fd_leakage":      "extracted pixel",
+    "extracted_pixel": "extracted core",
+    "idle_column":     "extracted pixel",
+    "hold_droop":      "extracted hold bank, schematic PGA",
+    "lvlshift":        "schematic",
+}
+
+
+# model figures by corner: file, name, title, scale
+MODEL = [
+    ("model_parameters.txt", "CFD_HIGH_FF",    "C_FD open loop (fF)",              1),
+    ("model_parameters.txt", "CFD_UNITY_FF",   "C_FD unity gain (fF)",             1),
+    ("model_parameters.txt", "GAIN_OPEN",      "A, secant over the span",          1),
+    ("model_parameters.txt", "TRANSFER_SHARE", "charge on fd per packet electron", 1),
+    ("model_parameters.txt", "DARK_STEP_MV",   "fd step of a dark transfer (mV)",  1),
+    ("model_parameters.txt", "TAU_HIGH_US",    "open-loop tau (us)",               1),
+    ("model_parameters.txt", "COL_OPEN_V",     "column after the loop opens (V)",  1),
+    ("model_parameters.txt", "PGA_OFFSET_V",   "PGA output offset (mV)",           1e3),
+    ("model_parameters.txt", "NOISE_HIGH_E",   "high-range noise (e- rms)",        1),
+    ("command.log",          "model_high_mv",      "model, 200 e- row (mV)",       1),
+    ("command.log",          "transistor_high_mv", "transistors, 200 e- row (mV)", 1),
+    ("command.log",          "high_error_pct",     "error (%)",                    1),
+    ("command.log",          "unity_fs_e",         "unity full scale at fd (e-)",  1),
+    ("command.log",          "dr_db",              "dynamic range (dB)",           1),
+]
+
+
+class TableError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Rows and figures
+# ----------------------------------------------------------------------------
+
+def read_rows(config_path):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    with open(config_path, "rb") as source:
+        config = tomllib.load(source)
+    rows = list(config.get("spec", []))
+    include = config.get("include")
+    if include:
+        for path in [include] if isinstance(include, str) else include:
+            rows = read_rows(path) + rows
+    return rows
+
+
+def read_values(path):
+    """Figures of values.csv by row name and corner. A row judged at
+    several supplies or over samples keeps each value under its corner."""
+    values = {}
+    with open(path, newline="") as source:
+        reader = csv.DictReader(source)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a values table")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise TableError(f"{path}: row {record['row']}: '{record['value']}' "
+                                 "is not a number") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}: row {record['row']}: value not finite")
+            where = record["where"].split(",")[0].split()[0]
+            if where not in CORNERS:
+                raise TableError(f"{path}: row {record['row']}: unknown corner '{where}'")
+            values.setdefault(record["row"], {}).setdefault(where, []).append(
+                (value, record["where"]))
+    return values
+
+
+def worst(row, values):
+    """The value that comes closest to the row's limit, or passes it
+    furthest: the largest under a max, the smallest under a min."""
+    if "max" in row:
+        return max(values)
+    if "min" in row:
+        return min(values)
+    raise TableError(f"row {row['name']} has no limit")
+
+
+def margin(row, value):
+    return row["max"] - value if "max" in row else value - row["min"]
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def number(value):
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    if abs(value) >= 100:
+        return f"{value:.0f}"
+    if abs(value) >= 10:
+        return f"{value:.1f}"
+    if abs(value) >= 0.01:
+        return f"{value:.3g}"
+    return f"{value:.2g}"
+
+
+def table_lines(rows, values):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += ["     - Margin", "     - Netlist"]
+    for row in rows:
+        name = row["name"]
+        if name not in values:
+            raise TableError(f"row {name} has no figure in the run")
+        bench = row["figure"].split(".")[0]
+        if bench not in SOURCE:
+            raise TableError(f"row {name}: no source is known for bench {bench}")
+        unit = row.get("unit", "")
+        limit = (f"at most {number(row['max'])}" if "max" in row
+                 else f"at least {number(row['min'])}") + f" {unit}"
+        figures = values[name]
+        cells = []
+        for corner in CORNERS:
+            if corner in figures:
+                cells.append(number(worst(row, [value for value, _ in figures[corner]])))
+            else:
+                cells.append("")
+        overall = worst(row, [value for corner in figures for value, _ in figures[corner]])
+        notes = []
+        if row.get("stretch"):
+            notes.append("stretch")
+        samples = [where for corner in figures for _, where in figures[corner] if "," in where]
+        if samples:
+            notes.append(samples[0].split(",", 1)[1].strip())
+        if len(figures.get("typical", [])) > 1 and not samples:
+            notes.append("worst of each corner's supplies")
+        title = row.get("about", name)
+        if notes:
+            title += f" ({'; '.join(notes)})"
+        lines += [f"   * - {title}", f"     - {limit}"]
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells]
+        lines += [f"     - {number(margin(row, overall))} {unit}", f"     - {SOURCE[bench]}"]
+    return lines
+
+
+def read_named(path):
+    """name = number lines of a file; each name once."""
+    found = {}
+    with open(path) as source:
+        for line in source:
+            name, equals, value = line.partition("=")
+            if not equals or " " in name.strip():
+                continue
+            try:
+                number_value = float(value)
+            except ValueError:
+                continue
+            if name.strip() in found:
+                raise TableError(f"{path}: {name.strip()} is printed twice")
+            found[name.strip()] = number_value
+    return found
+
+
+def model_lines(spec_folder):
+    figures = {}
+    for corner in CORNERS:
+        for file in {entry[0] for entry in MODEL}:
+            path = os.path.join(spec_folder, "model", corner, file)
+            figures.setdefault(corner, {}).update(read_named(path))
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for _, name, title, scale in MODEL:
+        lines.append(f"   * - {title}")
+        for corner in CORNERS:
+            if name not in figures[corner]:
+                raise TableError(f"model run at {corner} lacks {name}")
+            lines.append(f"     - {number(round(figures[corner][name] * scale, 6))}")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise TableError("usage: datasheet_table.py CONFIG SPEC_FOLDER RUN_NAME")
+    config, spec_folder, run = argv[1:]
+    rows = read_rows(config)
+    values = read_values(os.path.join(spec_folder, "values.csv"))
+    header = [f".. generated by benches/datasheet_table.py from {run}; do not edit", ""]
+    with open("doc/electrical.rst", "w") as out:
+        out.write("\n".join(header + table_lines(rows, values)) + "\n")
+    with open("doc/model_table.rst", "w") as out:
+        out.write("\n".join(header + model_lines(spec_folder)) + "\n")
+    print("doc/electrical.rst doc/model_table.rst")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet_table.py: {error}", file=sys.stderr)
+        sys.exit(1)

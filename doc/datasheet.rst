@@ -1,0 +1,310 @@
+=========================================
+cit-pixel dual-range pixel readout channel
+=========================================
+
+1. Description
+==============
+
+cit-pixel is one column of a dual-range pixel readout for a machine-vision
+image sensor on IHP SG13G2. An in-pixel five-transistor OTA reads each
+charge packet twice in the same 40 us row. It reads first with the loop
+open (high range, gain A of the OTA, about 21 to 26) and then in unity-gain
+feedback (unity range). A column PGA at a gain of 2 performs the analog
+correlated double sampling, and a hold bank keeps the four samples for a
+later column ADC, which subtracts each range's reference from its signal.
+A SystemVerilog row sequencer drives every switch through kit standard
+cells and level shifters from 1.2 V logic.
+
+The main figures are a gain ratio of 18.9 to 27.4 between the ranges, a
+high-range noise of 1.6 to 2.5 e- rms, a unity full scale of 9,100 to
+9,300 e- at fd and a dynamic range of 71 to 75 dB, at 187 uW per column. Section 5
+gives every figure with its corner, limit and source.
+
+2. Block diagram
+================
+
+The signal path from the pixel to the hold bank is the drawn core. The
+level shifters, kit buffers and sequencer form the periphery.
+
+::
+
+             vrst     vdda                        vcm            column ADC (later)
+              |        |                           |                  ^ ^ ^ ^
+  photodiode [rst]  +--+------------+         C2   |                  | | | |
+   (bench) --[tx]-fd-+ M1   M2 +-inn-+-[az]-caz  +--||--+          +---------------+
+                    |  5T OTA |                 |      |          |   hold bank   |
+                    +--+------+--[fb]--+        +-[pr]-+          | 4 x 1 pF MIM  |
+                       |out            |        |      |          | CMOS switches |
+                       +------col------+--C1--inv  PGA +--pga_out-+ hr hs lr ls   |
+                       |tail      1 pF load     2-stage Miller    +---------------+
+                      [sel]       (bench)
+                       |coltail
+                colbias (cascoded NMOS sink, iref from bench)
+
+  clk --> row_sequencer --> kit buffers (vddd) --> 10 level shifters --> switch gates (vdda)
+
+The blocks are listed in the following table.
+
+========================  ======================================================
+Block                     Contents
+========================  ======================================================
+pixel                     NMOS pair 1.6/0.5 um (fd on M1, inn on M2), PMOS mirror
+                          0.8/0.4 um, select switch, CMOS reset, NMOS transfer
+                          gate, PMOS fb and az switches, NMOS auto-zero capacitor
+                          of about 200 fF, nothing added on fd
+colbias                   cascoded NMOS mirror from iref, 10 uA column sink,
+                          PGA bias gates
+pga                       two-stage Miller OTA, C1 = 400 fF, C2 = 200 fF and a
+                          600 fF Miller capacitor from one 200 fF cap_cmim unit,
+                          CMOS reset switch across C2
+hold                      four 1 pF nodes of four 250 fF cap_cmim units in a
+                          common-centroid array, CMOS transmission gates
+lvlshift                  cross-coupled level shifter with output inverters,
+                          both polarities, vtg rail for the transfer gate
+row_sequencer             400-clock row, ten switch controls from flip-flops
+========================  ======================================================
+
+3. Ports and levels
+===================
+
+The channel's ports are given in the following table. Every reference is
+fed from outside through a real source impedance, and no block biases
+itself, so the channel needs no start-up.
+
+========  ===========================  =============================================
+Port      Level                        Use
+========  ===========================  =============================================
+vdda      3.0 to 3.6 V                 analog supply, level-shifter outputs
+vddd      1.08 to 1.32 V               sequencer, kit buffers, level-shifter inputs
+vss       0 V                          ground and substrate
+iref      5 uA into vss                column bias reference
+vrst      2.45 V                       floating-diffusion reset level
+vtg       2.7 V                        transfer-gate high level
+vcm       1.7 V                        PGA reference
+pd        photodiode                   transfer-gate source
+clk       10 MHz, vddd logic           sequencer clock
+rst_n     vddd logic                   asynchronous sequencer reset, active low
+start     vddd logic                   starts a row; rows follow while it is high
+hr, hs    0.3 V to vdda - 0.2 V        high reference and high signal
+lr, ls    0.3 V to vdda - 0.2 V        unity reference and unity signal
+========  ===========================  =============================================
+
+The high output is hs - hr and the unity output is lr - ls. Both are
+positive for a packet.
+
+4. Operation
+============
+
+4.1 Row sequence
+----------------
+
+A row takes 400 clocks of 100 ns. The following table gives the interval
+in which each switch is closed (or each hold capacitor tracks), in
+microseconds from the start of the row. A switch that closes after another
+opens waits one clock, and a sample is taken on the fall of its hold
+control.
+
+========  ==========================================
+Control   Closed or tracking (us)
+========  ==========================================
+sel       0 to 36.1
+rst       idle to 4.0, 27.1 to 29.0, 36.2 to idle
+az        0 to 21.1
+fb        idle to 5.0, 21.2 to idle
+tx        12.1 to 14.0
+pga_rst   idle to 11.0, 21.2 to 26.0, 36.2 to idle
+hr        11.2 to 12.0
+hs        19.0 to 21.0
+lr        26.2 to 27.0
+ls        34.0 to 36.0
+========  ==========================================
+
+fd is released at 4 us with the loop still closed, so the reset switch's
+charge and kT/C land on the auto-zero capacitor through the follower. The
+loop opens at 5 us, the PGA is released at 11 us and the high reference is
+held at 12 us. The transfer gate then moves the packet onto fd, and the
+open-loop column, which the gate's feedthrough drives into its clip while
+the gate is on, settles for 7 us before hs is held. At 21.2 us the loop
+closes, the PGA samples the unity signal, and lr is held at 27 us. fd is
+then reset, and ls holds the PGA's output for the reset level at 36 us. An
+unselected pixel keeps fb closed and az open, so it loads the column with
+its junctions alone.
+
+4.2 Ranges
+----------
+
+In the high range the held output is 2 A q N / C_FD for N electrons on fd,
+where C_FD is the open-loop capacitance of fd (2.28 to 2.48 fF). The high
+range's full scale is the PGA's span above vcm divided by that gain, about
+360 e- at typical. In the unity range the output is 2 q N / C_FD(unity),
+with C_FD(unity) 2.03 to 2.10 fF, up to about 9,100 e-, where ls reaches the
+PGA's lower limit of 0.3 V. A reader takes the high range up to its full
+scale and the unity range above it.
+
+The unity range samples its signal before its reset, so the kT/C noise of
+the two resets is not correlated and stays in lr - ls. It is
+sqrt(2 k T C_FD(unity)) / q, 26 e- rms at typical. The high range's
+double sampling removes its reset noise.
+
+5. Electrical characteristics
+=============================
+
+The following table gives every row of the specification and of the
+project at each corner where it is judged, with its limit and its margin at
+the worst corner. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss,
+3.0 V, -40 C), slow_hot (ss, 3.0 V, 105 C), fast_cold (ff, 3.6 V, -40 C) and
+fast_hot (ff, 3.6 V, 105 C), with the kit's matching resistor and capacitor
+corners. The core (pixel, colbias, pga, hold) is simulated from its
+extraction (Magic, capacitance only), and the level shifters and kit
+buffers from their schematics. A row with figures at one corner is judged
+there alone. Rows judged at two logic supplies show the worse of the two.
+The noise figures are estimates from .noise with the double-sampling
+transfer, because ngspice has no periodic noise analysis. The figures come
+from the sign-off run named in the table's source, and a negative margin
+marks a row that is not met (section 11).
+
+.. include:: electrical.rst
+
+The gain ratio on the core alone, with its switches driven from the
+testbench (signoff/core.toml, kind analog), is the same 18.9 to 27.4 in the
+same run, and DRC and LVS of core and of each of its four blocks are clean.
+The crossed corners (ss with bcs passives, ff with wcs passives, sf at
+105 C, fs at -40 C, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are held
+in signoff/crossed.toml. Every row there holds except the idle pixel load
+(3.22 to 3.42 fF), with a gain ratio of 19.1 to 24.7.
+
+The whole channel, with the co-simulated sequencer acting, reads a dark
+row at -11.7 to 4.6 mV in the high range and under 0.8 mV in the unity
+range at every corner and logic supply, and a 1,250 e- packet clips the
+high range at 1.27 to 1.86 V (channel bench, eleven runs).
+
+6. Noise
+========
+
+The high-range noise is the held core's output noise from .noise, weighted
+by the double sampling at the 9.0 us between the two samples and referred
+to fd by the fd-to-hold gain and the extracted C_FD of the same analysis.
+The following figure shows the density at fd at typical. It falls with
+frequency over the whole band that the double sampling passes, as flicker
+noise does, and the double sampling suppresses what lies below about
+20 kHz.
+
+.. image:: noise_spectrum.png
+
+The estimate is 1.89 e- rms at typical and 2.46 e- rms at slow_hot, where
+C_FD is largest (2.48 fF). The unity
+range's noise is its reset kT/C, 26 e- rms at typical (section 4.2).
+
+7. Transfer and dynamic range
+=============================
+
+The following figures come from the channel model (section 8) with the
+figures of the model bench at typical, by ``make curves``. The signal is
+the charge moved onto fd. The first shows the dark-subtracted held output
+of each range.
+
+.. image:: transfer.png
+
+The second shows the SNR of each range against signal, from 128 model rows
+a level with the packet's shot noise and the model's seeded noise. The high
+range follows the shot-noise limit up to its full scale of 361 e-, where
+the reader changes to the unity range. There the unity range reads about
+20 dB against about 25 dB in the high range, because it carries its reset
+kT/C noise (doc/curves.txt holds the figures).
+
+.. image:: snr.png
+
+The dynamic range is the unity full scale over the high-range noise. The
+model bench gives 73.3 dB at typical and 71.2 dB at slow_hot, so the 72 dB
+stretch row is met at three of the five corners.
+
+8. Channel model
+================
+
+``rtl/channel_model.sv`` is a real-number SystemVerilog model of the core
+with the sequencer's controls as its pins. The feedback switch fb selects
+the range. Its equations are those of the circuit:
+
+- fd steps by the charge on it over C_FD of the range (open loop or unity
+  gain), and each reset release adds the kT/C of the unity capacitance.
+- The column follows as COL_OPEN + A (fd - fd at the loop's opening) with
+  the loop open, or as fd plus the follower's offset in unity gain, within
+  its clip, with first-order settling of tau.
+- The PGA holds vcm plus its offset in reset and otherwise multiplies the
+  column's change by -C1/C2. Each hold node tracks the PGA while its
+  control is high.
+- The high range adds a seeded Gaussian term of the measured noise at the
+  transfer.
+
+The model bench (``benches/model.py``) runs one short transistor row
+sequence on the extracted core at each corner: two dark rows, a priming
+row, a row in which a known 100 e- is put on fd once with the loop open and
+once in unity gain, a dark row and a 200 e- row. C_FD of each range is
+that test charge over its fd step, and the charge that the transfer gate
+moves is C_FD times the transfer's fd step. A is the secant over the
+column's span for 200 e-, and tau comes from the column's settling after
+the transfer. The held core's .noise gives the noise. The model then runs
+in Icarus under the row sequencer with those figures, and its high-range
+output for the 200 e- row is compared with the transistors' hold bank.
+The following table gives the figures at each corner.
+
+.. include:: model_table.rst
+
+The model agrees within 0.34 % at every corner against the 3 % limit. The
+bench photodiode puts only 0.51 to 0.65 of a 200 e- packet on fd after
+dark rows (section 11), which the model takes as it is. The PGA's gain is the
+design's C1/C2, so a slip in those capacitors shows as a disagreement.
+
+9. Row sequencer
+================
+
+``rtl/row_sequencer.sv`` is checked by its own testbench around the channel
+model (``benches/logic_tb.sv``), which compares every control at every clock
+of several rows with the table of section 4.1, checks the one clock of
+non-overlap and the four held outputs of a dark row and a 200 e- row, and
+reports no error. A reset test in Icarus (``benches/reset_tb.sv``) finds no
+unknown output on any clock after reset.
+
+The sequencer goes through the stock OpenROAD flow with the kit's
+sg13g2_stdcell library (``flow/run.py``) at a 10 MHz clock, with slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The
+routed block has a worst setup slack of 77.5 ns at the slow corner and a
+worst hold slack of 0.106 ns at the fast corner, with no routing or DRC
+violation. The kit's whole-chip density and coverage rules report 13 items
+on the 141 by 147 um block, which the script prints as a figure of its own
+and leaves out of the violation count, because they hold for a filled chip.
+
+10. Layout
+==========
+
+The core is drawn by ``layout/core.py`` from the kit's PCells, 94 by 164 um,
+with the pixel at the top of the column line, the column bias beside it,
+the PGA and the hold bank below. The pixel's pair and mirror are drawn in
+rows with shared drains and dummies at both ends, the PGA's pair and mirror
+as xm1 xm2 xm2 xm1 with dummies, C1, C2 and the Miller capacitor from one
+unit, and the hold capacitors as a common-centroid array. fd is a short
+Metal1 island shielded from the column. ``doc/layout.rst`` describes it.
+
+.. image:: core_layout.png
+
+11. Open items
+==============
+
+Four rows are not met, each after three recorded attempts
+(``doc/attempts``), and stay listed in signoff/pending with their best
+figures:
+
+- Transfer of packets after dark and bright rows misses by 72 to 82 %
+  against 2 %. The bench photodiode is a lumped model that keeps 0.2 to
+  0.35 fF above its pinning level, which the gate drains a little at every
+  transfer, so part of each packet moves in later rows.
+- The dark row after four unity full scales reads high in both ranges,
+  for the same reason.
+- An unselected pixel loads the column with 3.22 to 3.40 fF against 3 fF,
+  set by the drawable 0.3 um switches and their wiring.
+- fd leaks 25.8 fA at fast_hot against 10 fA, set by the three 0.3 um
+  junctions on fd. The noise row holds with it.
+
+The stretch rows are printed and not met at every corner: noise of 1.5 e-
+(best 1.59 e- at fast_cold) and a dynamic range of 72 dB (71.2 dB at
+slow_hot).

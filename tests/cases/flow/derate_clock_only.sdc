@@ -1,0 +1,4 @@
+current_design row_sequencer
+create_clock -name clk -period 100.0000 [get_ports {clk}]
+set_timing_derate -early -clock 0.9500
+set_timing_derate -late -clock 1.0500

@@ -2,7 +2,7 @@
 
 cit-pixel is one column of a dual-range pixel readout on IHP SG13G2. An in-pixel five-transistor OTA reads each charge packet twice in the same 40 us row: open-loop first (high range, gain A of the OTA), then in unity-gain feedback (unity range). A column PGA at a gain of 2 performs the analog correlated double sampling, and a hold bank keeps four samples (hr, hs, lr, ls) for a later column ADC. A SystemVerilog row sequencer, co-simulated in ngspice, drives every switch through kit standard-cell buffers and 1.2 V to 3.3 V level shifters.
 
-The high output is hs - hr and the unity output is lr - ls, so both are positive for a packet.
+The high output is hs - hr and the unity output is lr - ls, so both are positive for a packet. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -40,48 +40,56 @@ The drawn core is described in doc/layout.rst and shown in doc/core_layout.png (
 
 ## 2. Results
 
-Every figure below comes from the last CI run on a clean clone (`bash .ci/run`, three `signoff run`s). The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the model's figures by corner, the main curves and the open items. Every figure below comes from the last CI run on a clean clone (`bash .ci/run`, three `signoff run`s). The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Figure (worst corner), extracted core | Met |
-|---|---|---|---|
-| Gain ratio, 200 e-, dark subtracted | at least 10 | 19.6 (slow_hot), 26.0 at best | yes |
-| Gain ratio on the core alone (core.toml) | at least 10 | 19.6 (slow_hot) | yes |
-| Unity swing at fd, slow_cold | at least 0.7 V | 0.718 V | yes |
-| Unity linearity, slow_cold | at most 1 %FS | 0.077 %FS | yes |
-| Settling of the held samples, slow_hot | at most 0.5 % | 0.24 % | yes |
-| High-range dark output, mismatch sigma at fd | at most 0.5 mV | 0.0022 mV (30 samples) | yes |
-| High-range gain, mismatch sigma/mean | at most 0.08 | 0.0069 (30 samples) | yes |
-| High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.59 at best | yes |
-| High-range noise, stretch | at most 1.5 e- rms | 1.59 e- (fast_cold) at best | no (stretch) |
-| Power per column, typical | at most 260 uW | 187 uW | yes |
-| Channel read errors, typical | 0 | 0 | yes |
-| Channel read errors, every corner and logic supply | 0 | 0 (10 runs) | yes |
-| Pixel OTA phase margin, unity gain | at least 60 deg | 91.2 deg (fast_cold) | yes |
-| PGA phase margin, worse phase | at least 60 deg | 78.4 deg (fast_hot) | yes |
-| Column at the end of the high reset | 1.6 V to vdda - 0.4 V | 2.44 to 2.49 V, 0.15 V of room (slow_cold) | yes |
-| Room from 200 e- to the PGA clip | at least 0 V | 0.60 V (slow_cold) | yes |
-| Range outputs of 200 e-, high and unity | positive | 351 mV and 17.9 mV (slow_hot) | yes |
-| fd-to-column coupling, (A - 1) Cc / C_FD, cold corners | at most 5 % | 0 (no coupling extracted) | yes |
-| Open-loop column tau, slow_hot | at most 1.2 us | 1.02 us | yes |
-| Hold droop over 30 us, fast_hot | at most 1 mV | 0.43 mV | yes |
-| Current of an idle pixel into a 1.5 V column | at most 0.01 uA | 1.3e-4 uA (fast_hot) | yes |
-| Level shifter output errors, 1.08 and 1.32 V logic | 0 | 0 (10 runs) | yes |
-| Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | no, three attempts |
-| fd leakage in a dark row, fast_hot | at most 10 fA | 25.8 fA | no, three attempts |
-| Dark row after four unity full scales | 0 misses | 2 misses, 1.73 V and 111 mV (fast_hot) | no, three attempts |
-| Transfer of 0 to 8,000 e- after priming | within 2 % | 72 to 82 % | no, out of reach |
+| Row | Limit | Figure (worst corner) | Source | Met |
+|---|---|---|---|---|
+| Gain ratio, 200 e-, dark subtracted | at least 10 | 18.9 (slow_hot), 27.4 at best | extracted core | yes |
+| Gain ratio on the core alone (core.toml) | at least 10 | 18.9 (slow_hot) | extracted core | yes |
+| Unity swing at fd, slow_cold | at least 0.7 V | 0.718 V | extracted core | yes |
+| Unity linearity, slow_cold | at most 1 %FS | 0.078 %FS | extracted core | yes |
+| Settling of the held samples, slow_hot | at most 0.5 % | 0.24 % | extracted core | yes |
+| High-range dark output, mismatch sigma at fd | at most 0.5 mV | 0.0020 mV (30 samples) | extracted core | yes |
+| High-range gain, mismatch sigma/mean | at most 0.08 | 0.0069 (30 samples) | extracted core | yes |
+| High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.59 at best | extracted core | yes |
+| High-range noise, stretch | at most 1.5 e- rms | 1.59 e- (fast_cold) at best | extracted core | no (stretch) |
+| Power per column, typical | at most 260 uW | 187 uW | extracted core | yes |
+| Channel read errors, typical | 0 | 0 | extracted core, sequencer acting | yes |
+| Channel read errors, every corner and logic supply | 0 | 0 (10 runs) | extracted core, sequencer acting | yes |
+| Pixel OTA phase margin, unity gain | at least 60 deg | 91.2 deg (fast_cold) | extracted pixel | yes |
+| PGA phase margin, worse phase | at least 60 deg | 78.4 deg (fast_hot) | schematic PGA | yes |
+| Model against transistors, high range, 200 e- | at most 3 % | 0.34 % (fast_cold) | model and extracted core | yes |
+| Dynamic range, stretch | at least 72 dB | 71.2 dB (slow_hot), 74.8 at best | model | no (stretch) |
+| Sequencer bench errors around the model | 0 | 0 | RTL, Icarus | yes |
+| Unknown sequencer outputs after reset | 0 | 0 | RTL, Icarus | yes |
+| Routed sequencer, worst setup slack | at least 0 ns | 77.5 ns (slow Liberty) | stock OpenROAD flow | yes |
+| Routed sequencer, worst hold slack | at least 0 ns | 0.106 ns (fast Liberty) | stock OpenROAD flow | yes |
+| Derate in the flow's timing | at least 5 % | 5 % | stock OpenROAD flow | yes |
+| Routing and DRC violations | 0 | 0 | stock OpenROAD flow | yes |
+| Column at the end of the high reset | 1.6 V to vdda - 0.4 V | 2.44 to 2.49 V, 0.15 V of room (slow_cold) | extracted core | yes |
+| Room from 200 e- to the PGA clip | at least 0 V | 0.60 V (slow_cold) | extracted core | yes |
+| Range outputs of 200 e-, high and unity | positive | 351 mV and 18.6 mV (slow_hot) | extracted core | yes |
+| fd-to-column coupling, (A - 1) Cc / C_FD, cold corners | at most 5 % | 0 (no coupling extracted) | extracted core | yes |
+| Open-loop column tau, slow_hot | at most 1.2 us | 1.02 us | extracted core | yes |
+| Hold droop over 30 us, fast_hot | at most 1 mV | 0.43 mV | extracted hold bank | yes |
+| Current of an idle pixel into a 1.5 V column | at most 0.01 uA | 1.3e-4 uA (fast_hot) | extracted pixel | yes |
+| Level shifter output errors, 1.08 and 1.32 V logic | 0 | 0 (10 runs) | schematic | yes |
+| Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | extracted pixel | no, three attempts |
+| fd leakage in a dark row, fast_hot | at most 10 fA | 25.8 fA | extracted pixel | no, three attempts |
+| Dark row after four unity full scales | 0 misses | 2 misses | extracted core | no, three attempts |
+| Transfer of 0 to 8,000 e- after priming | within 2 % | 72 to 82 % | extracted pixel | no, out of reach |
 
-DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, with a gain ratio of 18.5 to 24.6 (doc/notes/crossed_corners.rst). The extracted open-loop C_FD reads 2.34 to 2.63 fF, and the open-loop gain at the held level 21 to 27 (noise bench). The channel bench reads a high-range dark output of -11.8 to 4.6 mV and a unity dark output under 0.8 mV over its eleven runs, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V.
+DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, with a gain ratio of 19.1 to 24.7 (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of -11.7 to 4.6 mV and a unity dark output under 0.8 mV over its eleven runs, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
 
-The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The ratio, linearity, settling, mismatch, noise and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
+The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The ratio, linearity, settling, mismatch, noise, model and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
 
-The bench photodiode is a lumped model, and above its pinning level it keeps a node of 0.3 to 0.35 fF on the drawn pixel that every transfer drains a little further. That node causes the transfer row's misses and most of the overload row's (doc/notes/bench_photodiode_lag.rst). The dark rows of every bench are therefore read before any packet, and measured packets follow a priming packet. The model, the sequencer's own bench and its flow are not built yet, so their rows have no figure.
+The bench photodiode is a lumped model, and above its pinning level it keeps a node of 0.3 to 0.35 fF on the drawn pixel that every transfer drains a little further. That node causes the transfer row's misses and most of the overload row's (doc/notes/bench_photodiode_lag.rst). The dark rows of every bench are therefore read before any packet, and measured packets follow a priming packet. Rows not met, each with three recorded attempts, are listed in signoff/pending, which CI prints.
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
+Four faults are planted, each as a patch on a copy of the project: the PGA without its Miller capacitor (caught by the PGA phase margin), C1 of the PGA drawn as one unit in schematic and layout (caught by the model's agreement), the column line run over fd in the layout (caught by the pixel coupling row), and the transfer gate opened one clock before the high reference is held (caught by the sequencer's bench).
 
 ## 3. Tools
 
-The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Verilator (for `ngspice vlnggen`), KLayout with the kit's PCells, make, g++, Python 3 with pytest, the IHP SG13G2 PDK under $PDK_ROOT, and **signoff**, the sign-off command. signoff runs every bench at every corner and sample and judges each figure against the specification's limits in signoff/channel.limits.toml and signoff/core.limits.toml, and it judges DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim, Verilator (for `ngspice vlnggen`), Icarus Verilog (iverilog and vvp, for the channel model and the sequencer's testbenches), KLayout with the kit's PCells, OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME (for the sequencer's flow), make, g++, Python 3 with pytest, the IHP SG13G2 PDK under $PDK_ROOT, and **signoff**, the sign-off command. `make curves` also installs matplotlib from PyPI. signoff runs every bench at every corner and sample and judges each figure against the specification's limits in signoff/channel.limits.toml and signoff/core.limits.toml, and it judges DRC, LVS and extraction of the drawn core and the planted faults. Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 4. Commands
 
@@ -97,5 +105,15 @@ Draw the core and its blocks into build/layout, and the plots in doc/:
 
     make layout
     make layout-plots
+
+Run the sequencer's testbench around the channel model and its reset test, and take the sequencer through the stock OpenROAD flow into build/flow:
+
+    make logic
+    make flow
+
+Make the datasheet's model curves (doc/transfer.png, doc/snr.png, doc/noise_spectrum.png and the record doc/curves.txt) from the model bench at the typical corner, and its tables (doc/electrical.rst, doc/model_table.rst) from a finished `signoff run` of the channel:
+
+    make curves
+    python3 benches/datasheet_table.py signoff/channel.toml build/signoff/channel/spec "RUN NAME"
 
 The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 14 minutes 27 seconds on 8 cores.

@@ -160,8 +160,9 @@ buffers from their schematics. A row with figures at one corner is judged
 there alone. Rows judged at two logic supplies show the worse of the two.
 The noise figures are estimates from .noise with the double-sampling
 transfer, because ngspice has no periodic noise analysis. The figures come
-from the sign-off run named in the table's source, and a negative margin
-marks a row that is not met (section 11).
+from the last clean-clone CI run (``bash .ci/run``), written into the table
+by ``benches/datasheet_table.py``, and a negative margin marks a row that
+is not met (section 11).
 
 .. include:: electrical.rst
 
@@ -184,7 +185,8 @@ high range at 1.27 to 1.86 V (channel bench, eleven runs).
 The high-range noise is the held core's output noise from .noise, weighted
 by the double sampling at the 9.0 us between the two samples and referred
 to fd by the fd-to-hold gain and the extracted C_FD of the same analysis.
-The following figure shows the density at fd at typical. It falls with
+The following figure shows the density at fd at typical, from the model
+bench's run that ``make curves`` makes. It falls with
 frequency over the whole band that the double sampling passes, as flicker
 noise does, and the double sampling suppresses what lies below about
 20 kHz.
@@ -246,7 +248,7 @@ column's span for 200 e-, and tau comes from the column's settling after
 the transfer. The held core's .noise gives the noise. The model then runs
 in Icarus under the row sequencer with those figures, and its high-range
 output for the 200 e- row is compared with the transistors' hold bank.
-The following table gives the figures at each corner.
+The following table gives the figures of each corner in the same CI run.
 
 .. include:: model_table.rst
 

@@ -116,4 +116,4 @@ Make the datasheet's model curves (doc/transfer.png, doc/snr.png, doc/noise_spec
     make curves
     python3 benches/datasheet_table.py signoff/channel.toml build/signoff/channel/spec "RUN NAME"
 
-The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 14 minutes 27 seconds on 8 cores.
+The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 7 minutes 37 seconds on 8 cores (46 CPU-minutes).

@@ -1,6 +1,6 @@
-=========================================
+==========================================
 cit-pixel dual-range pixel readout channel
-=========================================
+==========================================
 
 1. Description
 ==============
@@ -17,8 +17,8 @@ cells and level shifters from 1.2 V logic.
 
 The main figures are a gain ratio of 18.9 to 27.4 between the ranges, a
 high-range noise of 1.6 to 2.5 e- rms, a unity full scale of 9,100 to
-9,300 e- at fd and a dynamic range of 71 to 75 dB, at 187 uW per column. Section 5
-gives every figure with its corner, limit and source.
+9,300 e- at fd and a dynamic range of 71 to 75 dB, at 187 uW per column.
+Section 5 gives every figure with its corner, limit and source.
 
 2. Block diagram
 ================
@@ -28,20 +28,20 @@ level shifters, kit buffers and sequencer form the periphery.
 
 ::
 
-             vrst     vdda                        vcm            column ADC (later)
-              |        |                           |                  ^ ^ ^ ^
-  photodiode [rst]  +--+------------+         C2   |                  | | | |
-   (bench) --[tx]-fd-+ M1   M2 +-inn-+-[az]-caz  +--||--+          +---------------+
-                    |  5T OTA |                 |      |          |   hold bank   |
-                    +--+------+--[fb]--+        +-[pr]-+          | 4 x 1 pF MIM  |
-                       |out            |        |      |          | CMOS switches |
-                       +------col------+--C1--inv  PGA +--pga_out-+ hr hs lr ls   |
-                       |tail      1 pF load     2-stage Miller    +---------------+
-                      [sel]       (bench)
-                       |coltail
-                colbias (cascoded NMOS sink, iref from bench)
+               vrst     vdda                        vcm            column ADC (later)
+                |        |                           |                  ^ ^ ^ ^
+    PD model  [rst]   +--+------------+         C2   |                  | | | |
+    (bench) --[tx]-fd-+ M1   M2 +-inn-+-[az]-caz  +--||--+          +---------------+
+                      |  5T OTA |                 |      |          |   hold bank   |
+                      +--+------+--[fb]--+        +-[pr]-+          | 4 x 1 pF MIM  |
+                         |out            |        |      |          | CMOS switches |
+                         +------col------+--C1--inv  PGA +--pga_out-+ hr hs lr ls   |
+                         |tail      1 pF load     2-stage Miller    +---------------+
+                        [sel]       (bench)
+                         |coltail
+                  colbias (cascoded NMOS sink, iref from bench)
 
-  clk --> row_sequencer --> kit buffers (vddd) --> 10 level shifters --> switch gates (vdda)
+    clk --> row_sequencer (SV, d_cosim) --> kit buffers (vddd) --> 10 level shifters --> switch gates (vdda)
 
 The blocks are listed in the following table.
 

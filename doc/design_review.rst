@@ -259,9 +259,9 @@ sequence table, and the fix is in the landed files.
        transfer's charge is C_FD times its fd step.
      - model bench at every corner (doc/notes/model_transfer_charge.rst).
    * - 19
-     - The column's -3 dB point in AC gave tau of 0.62 to 0.70 us where
-       the column settles at 0.86 to 1.03 us, because fd follows the
-       column by about 1.1 % in the open loop.
+     - The column's -3 dB point in AC gave tau of 0.62 us at typical and
+       0.70 us at slow_hot, where the column settles at 0.86 and 1.03 us,
+       because fd follows the column by about 1.1 % in the open loop.
      - minor
      - tau from the column's settling after the transfer in the
        transistor row.

@@ -65,3 +65,27 @@ vddd/2 into d_cosim, and returns the controls through a dac_bridge at vddd
 levels. Each bridge adds 1 ns, and the controls follow the analog clock edge by
 about 2.8 ns at the typical corner (a one-row ngspice run of the sequencer
 with its kit input buffers, schematic).
+
+4. Verification
+===============
+
+``benches/logic_tb.sv`` drives the sequencer around the channel model for
+five rows, back to back and after idle gaps. It compares every control at
+every clock with the specified row sequence (datasheet, section 4.1), allowing
+only the one-clock shifts that the non-overlap rule needs, checks that each
+hold control tracks inside its phase after pga_rst has fallen and falls at
+its sample instant, and checks the held outputs of dark and 200 e- rows
+against the model's own equations. ``benches/reset_tb.sv`` holds rst_n low
+with the clock running, releases it, and counts every output bit that is
+not 0 or 1 on each clock from reset through two rows. ``benches/logic.py``
+runs both in Icarus and prints bench_errors and unknown_outputs, both 0
+(logic bench, CI run).
+
+``flow/run.py`` takes the sequencer through the stock OpenROAD flow with
+the kit's sg13g2_stdcell library, a 100 ns clock, slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty and a 5 % derate, and times the routed design
+at both corners with its extracted parasitics. The worst setup slack is
+77.5 ns and the worst hold slack 0.106 ns, at an output, with no routing
+or DRC violation (flow bench, CI run). The flow's own ``make lvs`` is not
+called.
+

@@ -63,14 +63,14 @@ module channel_model #(
   // Constants
   // --------------------------------------------------------------------------
 
-  localparam real Q_E       = 1.602177e-19;
-  localparam real K_B       = 1.380649e-23;
-  localparam real VOLT_HIGH = Q_E / (CFD_HIGH_FF * 1e-15);   // V per electron
+  localparam real Q_E        = 1.602177e-19;
+  localparam real K_B        = 1.380649e-23;
+  localparam real VOLT_HIGH  = Q_E / (CFD_HIGH_FF * 1e-15);    // V per electron
   localparam real VOLT_UNITY = Q_E / (CFD_UNITY_FF * 1e-15);
-  localparam real KTC_E     = $sqrt(K_B * (TEMPERATURE_C + 273.15)
-                                    * CFD_UNITY_FF * 1e-15) / Q_E;
-  localparam real PGA_GAIN  = C1_FF / C2_FF;
-  localparam real DARK_E    = DARK_STEP_MV * 1e-3 / VOLT_HIGH;
+  localparam real KTC_E      = $sqrt(K_B * (TEMPERATURE_C + 273.15)
+                                     * CFD_UNITY_FF * 1e-15) / Q_E;
+  localparam real PGA_GAIN   = C1_FF / C2_FF;
+  localparam real DARK_E     = DARK_STEP_MV * 1e-3 / VOLT_HIGH;
 
   // --------------------------------------------------------------------------
   // State

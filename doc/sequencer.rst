@@ -71,7 +71,7 @@ with its kit input buffers, schematic).
 
 ``benches/logic_tb.sv`` drives the sequencer around the channel model for
 five rows, back to back and after idle gaps. It compares every control at
-every clock with the specified row sequence (datasheet, section 4.1), allowing
+every clock with the specified phase table, allowing
 only the one-clock shifts that the non-overlap rule needs, checks that each
 hold control tracks inside its phase after pga_rst has fallen and falls at
 its sample instant, and checks the held outputs of dark and 200 e- rows

@@ -134,16 +134,16 @@ its junctions alone.
 ----------
 
 In the high range the held output is 2 A q N / C_FD for N electrons on fd,
-where C_FD is the open-loop capacitance of fd (2.28 to 2.48 fF). The high
-range's full scale is the PGA's span above vcm divided by that gain, about
-360 e- at typical. In the unity range the output is 2 q N / C_FD(unity),
-with C_FD(unity) 2.03 to 2.10 fF, up to about 9,100 e-, where ls reaches the
-PGA's lower limit of 0.3 V. A reader takes the high range up to its full
+where C_FD is the open-loop capacitance of fd (2.28 to 2.48 fF, model
+bench, CI run, extracted core). The high range's full scale is the PGA's
+span above vcm divided by that gain, 361 e- at typical (model, make curves). In the unity range the output is 2 q N / C_FD(unity),
+with C_FD(unity) 2.03 to 2.10 fF, up to 9,100 to 9,300 e-, where ls reaches
+the PGA's lower limit of 0.3 V (model bench, CI run). A reader takes the high range up to its full
 scale and the unity range above it.
 
 The unity range samples its signal before its reset, so the kT/C noise of
 the two resets is not correlated and stays in lr - ls. It is
-sqrt(2 k T C_FD(unity)) / q, 26 e- rms at typical. The high range's
+sqrt(2 k T C_FD(unity)) / q, 26 e- rms at typical (model, make curves). The high range's
 double sampling removes its reset noise.
 
 5. Electrical characteristics
@@ -194,7 +194,7 @@ noise does, and the double sampling suppresses what lies below about
 .. image:: noise_spectrum.png
 
 The estimate is 1.89 e- rms at typical and 2.46 e- rms at slow_hot, where
-C_FD is largest (2.48 fF). The unity
+C_FD is largest (2.48 fF) (noise bench, CI run, extracted core). The unity
 range's noise is its reset kT/C, 26 e- rms at typical (section 4.2).
 
 7. Transfer and dynamic range
@@ -217,7 +217,7 @@ kT/C noise (doc/curves.txt holds the figures).
 .. image:: snr.png
 
 The dynamic range is the unity full scale over the high-range noise. The
-model bench gives 73.3 dB at typical and 71.2 dB at slow_hot, so the 72 dB
+model bench (CI run) gives 73.3 dB at typical and 71.2 dB at slow_hot, so the 72 dB
 stretch row is met at three of the five corners.
 
 8. Channel model
@@ -252,7 +252,8 @@ The following table gives the figures of each corner in the same CI run.
 
 .. include:: model_table.rst
 
-The model agrees within 0.34 % at every corner against the 3 % limit. The
+The model agrees within 0.34 % at every corner against the 3 % limit (CI
+run, extracted core). The
 bench photodiode puts only 0.51 to 0.65 of a 200 e- packet on fd after
 dark rows (section 11), which the model takes as it is. The PGA's gain is the
 design's C1/C2, so a slip in those capacitors shows as a disagreement.
@@ -272,7 +273,7 @@ sg13g2_stdcell library (``flow/run.py``) at a 10 MHz clock, with slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The
 routed block has a worst setup slack of 77.5 ns at the slow corner and a
 worst hold slack of 0.106 ns at the fast corner, with no routing or DRC
-violation. The kit's whole-chip density and coverage rules report 13 items
+violation (flow bench, CI run). The kit's whole-chip density and coverage rules report 13 items
 on the 141 by 147 um block, which the script prints as a figure of its own
 and leaves out of the violation count, because they hold for a filled chip.
 
@@ -294,7 +295,7 @@ Metal1 island shielded from the column. ``doc/layout.rst`` describes it.
 
 Four rows are not met, each after three recorded attempts
 (``doc/attempts``), and stay listed in signoff/pending with their best
-figures:
+figures from the CI run (extracted pixel or core):
 
 - Transfer of packets after dark and bright rows misses by 72 to 82 %
   against 2 %. The bench photodiode is a lumped model that keeps 0.2 to

@@ -4,7 +4,7 @@ Model settling from the open-loop AC
 The model's open-loop time constant was first taken from the -3 dB point
 of the column's response to fd in the held core's AC analysis: 0.62 us at
 typical and 0.70 us at slow_hot, against 1.02 us that the settling bench
-fits at slow_hot (model bench, five corners, extracted core). The column
+fits at slow_hot (signoff sim of the model bench at each corner, extracted core). The column
 moves fd by about 1.1 % of its own step after the transfer, so fd keeps
 falling while the column settles (fd probe of the 200 e- row, typical,
 extracted core). No capacitor between fd and the column is extracted, so

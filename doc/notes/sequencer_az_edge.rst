@@ -8,7 +8,7 @@ switch of hs is opening on the same edge through its own level shifter,
 whose edge is not ordered against az's within a clock. The simulations
 did not show it, because the core rig drives both gates from identical
 sources and the model bench's dark rows agree with the transistors within
-3.7 mV at every corner (model bench, extracted core), but nothing kept
+3.7 mV at every corner (model bench, CI run, extracted core), but nothing kept
 the order. az now opens at 21.1 us and fb and pga_rst close at 21.2 us,
 in the sequencer and in the core rig alike. The channel model keeps inn
 on its own node for the one clock with both switches open, where its

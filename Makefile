@@ -43,8 +43,9 @@ layout-plots: layout
 # Runs
 # ----------------------------------------------------------------------------
 
-# whole channel at the typical corner, with what each run read
-channel: cosim
+# whole channel at the typical corner, with what each run read; the core is
+# simulated from its extraction, so the layout is drawn first
+channel: cosim layout
 	signoff sim signoff/channel.toml channel --corner typical
 	cat build/signoff/channel.sim.channel/spec/channel/typical/post.log
 

@@ -9,7 +9,6 @@
 .include $ROOT/benches/supplies.inc
 .include $ROOT/spice/core.spice
 
-.param vtgate = 2.7
 .param edge   = 2n
 
 * fd floats through most of the row, and at the channel's reltol of 1e-3 its
@@ -38,7 +37,7 @@ vazb1   azb_s   azb_a   pulse(0 {-vdd} {tstart} {edge} {edge} {211*tclk-edge} {t
 vfbb    fbb_s   0       pulse(0 {vdd} {tstart+50*tclk} {edge} {edge} {162*tclk-edge} {trow})
 
 * transfer [121, 140), on the vtg rail
-vtx     tx_s    0       pulse(0 {vtgate} {tstart+121*tclk} {edge} {edge} {19*tclk-edge} {trow})
+vtx     tx_s    0       pulse(0 {vtg} {tstart+121*tclk} {edge} {edge} {19*tclk-edge} {trow})
 
 * PGA reset open [110, 212) and [260, 362)
 vprst0  prst_a  0       {vdd}

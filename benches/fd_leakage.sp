@@ -2,7 +2,7 @@
 * fd_leakage.sp   floating diffusion leakage in the held high-range state
 * ============================================================================
 
-.param vrst=2.45 vtg=2.7 vpin=2.0
+.param vrst=2.45 vtg=2.1 vpin=1.0
 .option gmin=1e-18
 
 .include $ROOT/benches/photodiode.inc
@@ -31,7 +31,8 @@ vtx     tx      0       0
 
 xpix    vdda    0       vrst    pd      col     coltail sel     tx      rst     rstb    fbb     azb     pixel
 xcol    col     0       cap_cmim     w=30.5u l=30.5u
-xpd     pd      0       vpin    0       vrst    photodiode
+xpd     pd      0       vpin    vempty  photodiode
+vempty  vempty  0       1
 
 * fd is held by a source, and the column's loop through caz by a bench-only
 * inductor, so that the operating point is the held state.

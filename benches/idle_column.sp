@@ -2,7 +2,7 @@
 * idle_column.sp   column load of one unselected pixel
 * ============================================================================
 
-.param vrst=2.45 vtg=2.7
+.param vrst=2.45 vtg=2.1
 .option gmin=1e-15
 
 * ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@
 
 vvddd      vddd     0        dc {vddd}
 vvdda      vdda     0        dc {vdd}
-vvtg       vtg_src  0        dc 2.7
+vvtg       vtg_src  0        dc 2.1
 rvtg       vtg_src  vtg      1k
 
 * ----------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 * benches/noise.py sets fd_level and inn_level to the transient's held state
 * of a dark row, just before its reference is held.
 
-.param vpin = 2.0
+.param vpin = 1.0
 
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/spice/core.spice
@@ -29,7 +29,7 @@ rvhi   hi_s    hi 1k
 xcore vdda 0 vfd vcm iref pd col pout hr hs lr ls
 +     hi 0 0 hi hi 0 0 hi 0 hi hi 0 0 hi 0 hi core
 xcol  col 0 cap_cmim w=25.8u l=25.8u
-xpd   pd 0 vpin 0 vfd photodiode
+xpd   pd 0 vpin hi photodiode
 
 * Bench-only inductors hold the floating nodes at their transient levels for
 * the operating point and pass nothing in band. At 1 TH their resonances with

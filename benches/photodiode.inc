@@ -1,36 +1,45 @@
 * ============================================================================
-* photodiode.inc   pinned photodiode model for the testbenches
+* photodiode.inc   pinned photodiode, bench-only charge-state model
 * ============================================================================
 
-* The storage well is the inversion channel of an NMOS whose source is pd. It
-* fills from the pinning level vpin - Vt (1.15 to 1.3 V with vpin = 2.0 V)
-* down to about -0.27 V, where the transfer gate's off barrier gives way, so
-* a larger packet spills over the gate into fd and the well keeps its full
-* charge: about 9,800 e- at typical, 10,300 e- at slow_cold and 8,900 e-
-* at fast_hot, near the unity range's full scale on the drawn core.
+* This is a testbench model of a pinned photodiode and no part of the IP.
+* It holds the packet as a charge state. v(stored) is the electron charge in
+* the well in fC (1 V for 1 fC on the 1 fF integrator), and the pd node
+* follows it:
 *
-* Above the pinning level pd keeps only the well's source overlap and the
-* transfer gate's overlap, about 0.16 fF, which the gate's subthreshold
-* current drains further at every transfer. A real pinned diode has no such
-* charge, so the row after a lit row reads this model's lag as a dark
-* level that falls off as 1/k over the k rows that follow. The drain sits on
-* its own node, which the channel cuts off together with its overlap. The
-* junction areas are set near zero because a pinned diode has no n+ region
-* on its storage node.
+*   v(pd) = vpin - Q / cwell        Q > 0, a filled well
+*   v(pd) = vpin - Q / cfree        Q < 0, an empty well pulled up
+*
+* An empty diode therefore sits at its pinning level vpin and has almost no
+* free capacitance above it (cfree = 1 aF, under 0.01 e- for 10 mV), so a
+* transfer gate that drains an empty diode finds nothing to drain. Every
+* charge that the gate or the photocurrent moves passes the ammeter vwell,
+* and the well holds exactly its integral.
+*
+* cwell sets the full well. Below about 0 V the gate's off barrier (tx at
+* 0 V) gives way, so a larger packet spills over the gate into fd, at 1.0 to
+* 1.4 V below vpin over the corners. The smoothing width of 0.5 e- keeps the
+* knee at vpin differentiable for Newton.
+*
+* The model starts empty at its pinning level from power-up. While empty is
+* high (an ideal switch, part of this bench model), the charge state is held
+* at zero, so the supplies' ramp charges pd's own capacitance from vpin and
+* leaves nothing in the well. A deck that needs an operating point keeps
+* empty high.
 
-* At power-up the well gate's ramp fills the well through the transfer
-* gate's drawn source junction, so an ideal switch, a part of this bench
-* model and not of the IP, holds pd at vtop until the supplies are up and
-* leaves the photodiode empty above the gate's channel. The first packet
-* then fills the empty node down to the channel before any of it moves.
+.subckt photodiode pd vss vpin empty
+.param cwell = 1.13f
+.param cfree = 1e-18
+.param width = {0.5*1.602e-19}
 
-.subckt photodiode pd vss vpin empty vtop
+vwell   pd      well    0
+bwell   well    vss     v = v(vpin, vss)
++       - v(stored, vss) * 1e-15 / cwell
++       + (1e-15 / cfree - 1e-15 / cwell) * (max(-v(stored, vss), 0)
++         + width * 1e15 * ln(1 + exp(-abs(v(stored, vss)) / (width * 1e15))))
 
-sempty  vtop    pd      empty   vss     photodiode_empty
+fstore  stored  vss     vwell   1
+cstore  stored  vss     1f
+sempty  stored  vss     empty   vss     photodiode_empty
 .model photodiode_empty sw (vt=0.5 vh=0.1 ron=1k roff=1e18)
-
-xrpin   vpin    gate    vss             rppd         w=0.5u  l=20u $ keeps the well gate quiet
-xwell   pd      gate    stub    vss     sg13_hv_nmos w=0.15u l=1.8u  $ full well of 8,700 to 10,600 e- over the corners
-+       as=1e-49 ad=1e-49 ps=1e-43 pd=1e-43
-
 .ends

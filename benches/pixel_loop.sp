@@ -2,7 +2,7 @@
 * pixel_loop.sp   pixel OTA loop gain in unity-gain feedback
 * ============================================================================
 
-.param vrst=2.45 vtg=2.7
+.param vrst=2.45 vtg=2.1
 .option gmin=1e-15
 
 * ----------------------------------------------------------------------------

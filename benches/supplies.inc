@@ -11,7 +11,8 @@
 .param texp0  = {10*tclk}
 .param texp1  = {38*tclk}
 .param qe     = 1.602e-19
-.param vpin   = 2.0
+.param vpin   = 1.0
+.param vtg    = 2.1
 .param tramp  = 100n
 
 * supplies and references
@@ -22,7 +23,7 @@
 vvdda  vdda   0 pwl(0 0 {tramp} {vdd})
 vvrst  vrst_s 0 pwl(0 0 {tramp} 2.45)
 rvrst  vrst_s vrst 1k
-vvtg   vtg_s  0 pwl(0 0 {tramp} 2.7)
+vvtg   vtg_s  0 pwl(0 0 {tramp} {vtg})
 rvtg   vtg_s  vtg 1k
 vvcm   vcm_s  0 pwl(0 0 {tramp} 1.7)
 rvcm   vcm_s  vcm 1k
@@ -42,10 +43,10 @@ xcol col 0 cap_cmim w=25.8u l=25.8u
 * photodiode and packets, exposed inside each row before its transfer
 * Each packet arrives while fd is still held in reset, as an array row's
 * does, so what spills over the transfer gate from a full well is drained.
-* The bench photodiode starts from its operating point with a charge that
-* small packets never move, so each bench starts with a row of 2,000 e-.
+* The bench photodiode is held empty at its pinning level until the
+* supplies are up.
 vempty empty  0 pwl(0 1 {2*tramp} 1 {2*tramp+5n} 0)
-xpd pd 0 vpin empty vrst photodiode
+xpd pd 0 vpin empty photodiode
 ipd pd 0 pwl(
 + 0 0
 + {tstart+0*trow+texp0} 0 {tstart+0*trow+texp0+5n} {q0*qe/(texp1-texp0)}

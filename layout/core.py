@@ -59,8 +59,9 @@ TAIL_Y     = COLBIAS_Y + colbias.HEIGHT + 1.0
 WIRE       = {"Metal1": 0.16, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3}
 
 # Port stubs out to the core's edges, as wide as the blocks' own lines. pd is
-# labelled where it leaves the pixel, because the photodiode sits beside the
-# transfer gate and any run of pd beside tx couples the gate's edge into it.
+# labelled on a copy of the pixel's own pad, because the photodiode sits
+# beside the transfer gate and any run of pd beside tx couples the gate's
+# edge into it.
 #     block     port      side      width
 STUBS = [
     ("pixel",  "pd",     "here",    0.3),
@@ -190,8 +191,8 @@ def draw(layout):
     for block, name, side, width in STUBS:
         metal, x, y = port(block, name)
         if side == "here":
-            wire(metal, x - 0.5, y, x, y, width, extend=False)
-            label(metal, name, x - 0.3, y)
+            kit.box(layout, cell, metal, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+            label(metal, name, x, y)
         elif side == "left":
             wire(metal, 0.0, y, x, y, width, extend=False)
             label(metal, name, 0.2, y)

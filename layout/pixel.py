@@ -58,7 +58,7 @@ TAIL_Y   = PAIR_Y + min(PAIR[1] / PAIR[3], SELECT[1]) / 2.0
 FD_BAR   = (PAIR_TOP + 0.18, PAIR_TOP + 0.48)
 TRANSFER_Y = FD_BAR[1] + 0.38 + 0.18
 TRANSFER_TOP = TRANSFER_Y + TRANSFER[1]
-BEND_Y   = TRANSFER_TOP + 0.43  # tx and rst gate contacts
+BEND_Y   = TRANSFER_TOP + 0.43  # rst gate contact
 
 # The reset switch well keeps 0.62 um (NW.d1) from every n+ active, so the
 # reset switch sits this far above the transfer gate.
@@ -126,13 +126,21 @@ WIDTH    = HOLD_X + span(HOLD, 1) + 0.5
 TAP_X    = CENTRE + RESET[2] + kit.SPACE + kit.STRIP + 0.41
 PD_X     = CENTRE - TRANSFER[2] - kit.SPACE   # transfer source contact
 
+# pd pad: the Metal1 area rule's 0.09 um2 over the source diffusion, its
+# edge on the contact's side away from the gate
+PD_PAD   = (PD_X + 0.08 - 0.3, TRANSFER_Y, PD_X + 0.08, TRANSFER_Y + 0.3)
+
+# The tx gate contact sits up and left of the source, so that its pads keep
+# about 0.5 um from pd.
+TX_CONTACT = (PD_X - kit.STRIP - 0.3, TRANSFER_TOP + 0.7)
+
 # rst and vrst rise on the right of fd and pass over it under the vss rail
 RST_X    = CENTRE + 2.2
 
 PORTS = {
     "vdda":    ("Metal1", 0.5,            (VDDA_Y[0] + VDDA_Y[1]) / 2.0),
     "vss":     ("Metal1", 0.5,            (VSS_Y[0] + VSS_Y[1]) / 2.0),
-    "pd":      ("Metal1", PD_X,           TRANSFER_Y + TRANSFER[1] / 2.0),
+    "pd":      ("Metal1", PD_X - 0.07,    TRANSFER_Y + TRANSFER[1] / 2.0),
     "tx":      ("Metal2", 0.2,            RESET_Y - 0.2),
     "rst":     ("Metal2", 0.2,            VSS_Y[1] - 0.4),
     "vrst":    ("Metal2", 0.2,            VSS_Y[0] + 0.05),
@@ -319,18 +327,16 @@ def draw(layout):
     # pd: the transfer source's own contact, where the photodiode joins it.
     # No wire leaves it, because every run of pd beside tx or vss is charge
     # that the gate's edge drags out of an empty photodiode.
-    _, _, pd_y = PORTS["pd"]
-    half = PAD["Metal1"][0] / 2.0
-    box("Metal1", transfer.strips[0] - half, pd_y - half, transfer.strips[0] + half, pd_y + half)
+    box("Metal1", *PD_PAD)
 
-    # tx: transfer gate bent left over its source, its track well above pd
+    # tx: transfer gate up past its source, then left to its contact
     _, _, tx_y = PORTS["tx"]
-    x = transfer.left - 0.12
+    x, y = TX_CONTACT
     x1, x2 = transfer.gates[0]
-    box("GatPoly", x - 0.15, BEND_Y - 0.25, x1 + 0.2, BEND_Y + 0.15)
-    box("GatPoly", x1, transfer.top, x1 + 0.2, BEND_Y - 0.05)
-    kit.stack(layout, cell, "GatPoly", "Metal2", x, BEND_Y, PAD)
-    kit.wire(layout, cell, "Metal2", x, BEND_Y, x, tx_y + 0.15, 0.3)
+    box("GatPoly", x - 0.15, y - 0.15, x1 + 0.2, y + 0.15)
+    box("GatPoly", x1, transfer.top, x1 + 0.2, y)
+    kit.stack(layout, cell, "GatPoly", "Metal2", x, y, PAD)
+    kit.wire(layout, cell, "Metal2", x, y, x, tx_y + 0.15, 0.3)
     kit.wire(layout, cell, "Metal2", 0.0, tx_y, x + 0.15, tx_y, 0.3)
 
     # vrst: both reset sources and the well tie, up past fd to the rail

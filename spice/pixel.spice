@@ -35,13 +35,14 @@ xmrstn  fd      rst     vrst    vss     sg13_hv_nmos w=0.3u  l=0.45u         $ l
 +       as=0.102p ps=1.28u ad=0.051p pd=0.64u
 
 * transfer gate
-* The photodiode is the source. The schematic leaves the source junction to
-* the bench photodiode (as near zero), and the drawn gate's own source
-* diffusion comes in with the extraction. The shortest drawable gate holds
-* the least channel charge, which returns to fd and pd when it opens. Half of
-* the shared fd diffusion is its drain.
+* The photodiode is the source. Its source island is the least that the kit
+* draws (one contact, 0.34 by 0.30 um), and it belongs to the pixel, so the
+* schematic carries it too: its junction, like the gate's overlap, is free
+* capacitance above the pinning level that the gate drains after a lit row.
+* The shortest drawable gate holds the least channel charge, which returns
+* to fd and pd when it opens. Half of the shared fd diffusion is its drain.
 xmtx    fd      tx      pd      vss     sg13_hv_nmos w=0.3u  l=0.45u         $ least drawable, least channel charge
-+       as=1e-49 ps=1e-43 ad=0.051p pd=0.64u
++       as=0.102p ps=1.28u ad=0.051p pd=0.64u
 
 * feedback and auto-zero
 * Both switches hang on the column in the idle state (fb closed), so they are

@@ -1,12 +1,20 @@
 Transfer bench, attempt 1
 =========================
 
-Model: a cap_cmim of 0.6 to 1.6 um sides from pd to vss, so that the
-transfer gate's edge cannot lift an empty pd above its channel potential,
-with the transfer gate's source junction moved into the bench photodiode.
-vpin = 2.0 V, transfer gate 0.15/0.6 um.
+Netlist: the extracted pixel (``signoff sim signoff/channel.toml transfer``,
+which extracts ``pixel`` from ``build/layout/pixel.gds``), with the charge
+counted on fd against a 2,000 e- test charge in the same run.
 
-Result (signoff sim, transfer bench, typical): transfer_error_pct = 55 to
-14,000 over the capacitor sizes. Every dark row after a bright row moved
-about 130 e- with the 0.6 um capacitor (about 0.9 fF on pd) and more with
-the larger ones, which is the creep C nVT ln 2 / q of the added capacitance.
+Change: the transfer gate's source island drawn as small as the kit allows.
+The source diffusion is the PCell's one contact (0.34 by 0.30 um), pd is a
+single Metal1 pad of the area rule's 0.09 um2 over it, the tx contact sits
+0.5 um up and left of the pad, and the core labels pd on a copy of that
+pad instead of a 0.5 um Metal1 stub. In the core's extraction the wiring on
+pd fell from 141 aF (60 aF to tx, 45 aF to vss, 18 aF to fd, 11 aF to the
+tail) to 61 aF (8, 29, 15 and 9 aF).
+
+Result (typical): transfer_error_pct fell from 38.9 % with the previous
+island to 35.6 %. A 200 e- packet after two dark rows moved 122.1 e- before
+and 128.8 e- after, and one after a bright row 130.6 e- and 139.2 e-. At the
+five corners the drawn island reads 32.9 % (slow_cold) to 37.8 %
+(fast_hot).

@@ -1,11 +1,16 @@
 Transfer bench, attempt 2
 =========================
 
-Model: no fixed capacitance and no source junction on pd, a start-up flush
-of 10,000 e- with fd in reset, transfer gate 0.15/1.2 and 0.15/2 um, vpin
-from 1.9 to 2.2 V, and the metered charge integrated on a 1 fF capacitor.
+Netlist: the extracted pixel of attempt 1, from the deck and cells that
+``signoff sim signoff/channel.toml transfer --corner typical`` wrote, run
+again with vtg raised from 2.1 V to 2.3 V.
 
-Result (signoff sim, transfer bench, typical): transfer_error_pct = 18.6 to
-21.4. A 200 e- packet after dark rows read 157 to 163 e-, because both
-overlaps of the well device stayed on pd and the creep after several dark
-rows took about 40 e- from the packet.
+Change: a higher transfer gate level, which raises the channel potential by
+about 0.2 V and drains the source island further in every transfer.
+
+Result (typical): transfer_error_pct 35.5 % against 35.6 % at 2.1 V. A
+200 e- packet after two dark rows moved 129.0 e-, one after a bright row
+140.1 e-. The lag of the island follows the gate's subthreshold slope and
+not its level, so vtg does not bear on it, and 2.3 V would take the channel
+above fd at the unity full scale at fast_hot (tg_channel bench, 48 mV of
+margin at 2.1 V).

@@ -1,14 +1,37 @@
 Transfer bench, attempt 3
 =========================
 
-Model: as attempt 2, with the well device's drain on its own node, which the
-channel cuts off together with its overlap once pd is empty. Transfer gate
-0.15/1.2 um, vpin = 2.0 V. This model is kept.
+Netlist: the extracted pixel with the transfer gate drawn 0.60 um long
+instead of 0.45 um (``TRANSFER`` in ``layout/pixel.py``), extracted and run
+by ``signoff sim signoff/channel.toml transfer --corner typical``.
 
-Result (signoff sim, transfer bench, five corners): transfer_error_pct = 7.8
-to 13.1 (signoff run of the whole channel: 7.8 to 25). The 2,000 and 10,000
-e- packets move within 0.5 % at every corner. An empty pd keeps about 0.2 fF
-(the gate's own overlap is 0.049 fF), which the gate's subthreshold creep
-drains from row to row, so an empty row after a bright one moves 15 to 26
-e- (C nVT ln 2 / q). Staying under 4 e- needs less than 0.036 fF on an empty
-pd, which a lumped node with a MOS overlap on it cannot reach.
+Change: a longer gate, for a steeper subthreshold slope and more room
+between the pd pad and fd's Metal1 line. The extracted wiring on pd became
+9 aF to tx, 31 aF to vss, 12 aF to fd, 5 aF to the tail and 2 aF to vdda.
+
+Result (typical): transfer_error_pct 30.5 %. A 200 e- packet after two dark
+rows moved 139.0 e-, one after a bright row 152.4 e-, 2,000 e- moved
+1,999 e- and 8,000 e- moved 7,983 e-. The gate stays at 0.45 um, because
+the gain is a sixth of the miss and the longer gate was not run through the
+other benches and corners.
+
+Analysis
+--------
+
+The three attempts bear out the lag of the source island. After the gate
+falls, the island keeps draining along the gate's subthreshold curve, so a
+packet that follows k dark rows first refills what they drained and loses
+about C nVT ln(k + 1). The island on the drawn pixel holds 0.25 fF at
+typical (junction 0.088 fF, the gate's overlap 0.104 fF, wiring 0.061 fF,
+extracted_pixel bench), and the photodiode bench gives nVT = 28.5 mV for the
+gate alone (its lag of 23.7 e- after a lit row on 0.19 fF). That predicts
+50 e- lost after two dark rows, and 71 e- was lost. The rest comes from the
+12 to 15 aF between pd and fd: when fd is reset after a bright row it rises
+by 0.58 V and draws about 54 e- out of pd, which the next small packet
+refills, so a 200 e- packet read low after a bright row too.
+
+Meeting 2 % of 200 e- (4 e-) after two dark rows needs C below 0.017 fF,
+a sixth of the gate's own overlap, so no drawable transfer gate reaches it.
+The best figure is 30.5 % (attempt 3, typical), and the landed gate reads
+32.9 to 37.8 % at the five corners. Packets of 2,000 e- and 8,000 e- move
+within 0.4 % at every corner.

@@ -7,6 +7,7 @@
 .param vrst = 2.45 vtg = 2.1 vpin = 1.0
 .param qe = 1.602e-19 texp0 = 1u texp1 = 3.8u trow = 40u
 .param qtest = 2000
+.csparam qtest = {qtest}
 
 .option gmin=1e-15
 
@@ -122,8 +123,7 @@ end
 
 meas tran testbefore avg v(xpix.fd) from=95.0u to=95.9u
 meas tran testafter  avg v(xpix.fd) from=97.0u to=97.9u
-let qtest = 2000 * 1.602e-19
-let fdcap = qtest / (testbefore - testafter)
+let fdcap = qtest * 1.602e-19 / (testbefore - testafter)
 let moved = step * fdcap / 1.602e-19
 
 let n0b   = moved[1]

@@ -19,9 +19,9 @@ transfer gate's fd diffusion. The NMOS is off over most of the rst swing at
 vrst = 2.45 V, so it gives back the overlap charge that the PMOS's gate puts
 on fd, and fd leaves reset 7 to 31 mV above vrst. The PMOS's drain junction
 then sits near zero bias in a dark row. The transfer gate (0.3/0.45 um) has
-the photodiode as its source and is driven to vtg = 2.7 V. The fb and az
-switches are PMOS (0.3/0.4 um), and the auto-zero capacitor is an NMOS of
-6.5/6.5 um, about 200 fF.
+the photodiode as its source and is driven to vtg = 2.1 V (section 2). The
+fb and az switches are PMOS (0.3/0.4 um), and the auto-zero capacitor is an
+NMOS of 6.5/6.5 um, about 200 fF.
 
 The main figures on the extracted core are given in the following table.
 Each comes from the run that the README's results table names.
@@ -37,7 +37,66 @@ fd leakage, dark row, fast_hot          25.8 fA
 fd-to-column coupling                   none extracted
 ======================================  ==================
 
-2. Ports
+2. Transfer gate and photodiode
+===============================
+
+The photodiode is a bench model of a pinned diode and no part of the IP
+(``benches/photodiode.inc``). It holds its packet as a charge state with a
+well of cwell = 1.39 fF below its pinning level vpin = 1.0 V and 1 aF of
+free capacitance above it, so an empty diode gives the transfer gate
+nothing to drain. It starts empty at power-up. Near 0 V at pd the gate's
+off barrier gives way, and a larger packet spills over the gate into fd,
+which is still held in reset while the packet arrives.
+
+The gate's own source island on pd belongs to the pixel and is drawn as
+small as the kit allows (section 4). The schematic carries the same source
+junction (as = 0.102 um2, ps = 1.28 um). After every transfer the island
+keeps draining along the gate's subthreshold curve, so the k-th dark row
+after a lit row moves about C nVT ln((k + 1)/k) onto fd and a packet after
+k dark rows loses about C nVT ln(k + 1), with C the island's capacitance.
+A transfer drains the island to the gate's channel potential, taken as the
+pd level at which the gate at vtg, with its drain at 2.45 V, still carries
+10 pA. That level must lie below fd at the unity full scale (2.45 V less
+0.7 V) and above vpin, which sets vtg.
+
+The figures at the five corners are given in the following table. The
+photodiode and channel figures come from ``signoff sim signoff/channel.toml
+photodiode`` and ``tg_channel`` on the gate as drawn (one kit device with
+the drawn source junction), the island from ``extracted_pixel`` on the
+extracted core, and the moved charges from ``transfer`` on the extracted
+pixel, each with ``--corner`` set to the column's corner.
+
+==========================================  =======  =========  ========  =========  ========
+Figure                                      typical  slow_cold  slow_hot  fast_cold  fast_hot
+==========================================  =======  =========  ========  =========  ========
+Full well (e-)                              9,903    11,395     9,210     10,335     8,172
+Empty diode's drain, dark row (e-)          0.12     0.10       0.15      0.10       0.15
+Lag of the gate alone, 1st dark row (e-)    23.7     19.2       30.9      18.3       29.2
+Channel potential at vtg (V)                1.52     1.36       1.56      1.51       1.70
+Margin below fd at 1.75 V (V)               0.23     0.39       0.19      0.24       0.05
+Margin above vpin (V)                       0.52     0.36       0.56      0.51       0.70
+Island junction (fF)                        0.088    0.094      0.096     0.080      0.082
+Island overlap of the gate (fF)             0.104    0.103      0.103     0.106      0.105
+Island wiring (fF)                          0.061    0.061      0.061     0.061      0.061
+Island total (fF)                           0.253    0.258      0.260     0.247      0.248
+200 e- after two dark rows (e-)             128.8    134.2      127.0     133.7      124.3
+200 e- after a bright row (e-)              139.2    138.9      144.4     137.2      139.8
+2,000 e- (e-)                               2,000    2,001      1,996     2,001      1,994
+8,000 e- (e-)                               7,981    7,984      7,995     7,983      7,970
+Worst transfer error (%)                    35.6     32.9       36.5      33.1       37.8
+==========================================  =======  =========  ========  =========  ========
+
+The small packets miss the transfer row's 2 % by the island's lag, and by
+the 15 aF between pd and fd, through which fd's reset after a bright row
+draws about 50 e- out of pd. Meeting 2 % of 200 e- after two dark rows
+would need an island under 0.017 fF, a sixth of the gate's own overlap.
+The row stands as out of reach with three attempts on the extracted pixel
+(``doc/attempts/transfer_1.rst`` to ``transfer_3.rst``). The transfer bench
+counts in unity gain, where fd's capacitance from a 2,000 e- test charge
+holds for every packet size, and an 8,000 e- packet then takes fd to the
+unity full scale.
+
+3. Ports
 ========
 
 The ports of ``pixel`` are listed in the following table.
@@ -59,7 +118,7 @@ fbb      in      feedback switch, low closes
 azb      in      auto-zero switch, low closes
 =======  ======  ==================================================
 
-3. Layout
+4. Layout
 =========
 
 ``layout/pixel.py`` draws the cell from the kit's PCells. The mirror sits
@@ -70,8 +129,13 @@ and xm4 drains are each one shared diffusion on a single straight column
 line, with the switches' column strip on the same line, and the column
 leaves through a 2 um riser at the bottom. fd is one short Metal1 strip from
 the xm1 gates' poly bar up to the shared drain of the transfer gate and the
-reset NMOS, and no column wire comes above the pair. The photodiode joins the transfer
-gate's source contact directly, because any run of pd beside tx lets the
-gate's edge drag charge out of an empty photodiode. The cell is shown in
+reset NMOS, and no column wire comes above the pair. The photodiode joins
+the transfer gate's source contact directly, because any run of pd beside
+tx or vss adds to the island's lag. The source diffusion is the PCell's one
+contact (0.34 by 0.30 um), pd is a single Metal1 pad of the area rule's
+0.09 um2 over it, shifted away from the gate, and the tx contact sits
+0.5 um up and left of that pad. The core labels pd on a copy of the pad.
+The island's wiring extracts as 61 aF (8 aF to tx, 29 aF to vss, 15 aF to
+fd and 9 aF to the tail). The cell is shown in
 ``doc/pixel_layout.png``, made by ``layout/plot.py`` from the GDS that
 ``make layout`` writes.

@@ -42,6 +42,7 @@ module logic_tb;
 
   localparam real ELECTRON_C     = 1.602177e-19;
   localparam real VOLT_HIGH      = ELECTRON_C / (CFD_HIGH_FF * 1e-15);
+  localparam real DARK_E         = DARK_STEP_MV * 1e-3 / VOLT_HIGH;
   localparam real DARK_HIGH_V    = PGA_GAIN * GAIN_OPEN * DARK_STEP_MV * 1e-3;
   localparam real DARK_UNITY_V   = PGA_GAIN * DARK_STEP_MV * 1e-3 * CFD_HIGH_FF / CFD_UNITY_FF;
 
@@ -142,7 +143,7 @@ module logic_tb;
     .CFD_UNITY_FF   (CFD_UNITY_FF),
     .FD_RESET_V     (FD_RESET_V),
     .TRANSFER_SHARE (TRANSFER_SHARE),
-    .DARK_STEP_MV   (DARK_STEP_MV),
+    .DARK_E         (DARK_E),
     .KICK_MV        (KICK_MV),
     .GAIN_OPEN      (GAIN_OPEN),
     .COL_OPEN_V     (COL_OPEN_V),
@@ -151,8 +152,7 @@ module logic_tb;
     .COL_HIGH_V     (COL_HIGH_V),
     .TAU_HIGH_US    (TAU_HIGH_US),
     .TAU_UNITY_US   (TAU_UNITY_US),
-    .C1_FF          (C1_FF),
-    .C2_FF          (C2_FF),
+    .PGA_GAIN       (PGA_GAIN),
     .PGA_OFFSET_V   (PGA_OFFSET_V),
     .PGA_HIGH_V     (PGA_HIGH_V),
     .NOISE          (1'b0)

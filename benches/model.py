@@ -2,11 +2,13 @@
 # ============================================================================
 # model.py   channel model against the transistors at one corner
 # ============================================================================
-"""The transistor rows give the charge that lands on fd, C_FD of each range
-from a known test charge, the column's secant gain, settling and levels;
-the held core gives the high-range noise. The model runs
-with those figures in Icarus, and its high-range output for 200 e- is set
-against the transistors' at the hold bank."""
+"""Every model parameter comes from a block run at the corner: test charges
+on fd with the bench photodiode empty (C_FD of each range, the column's
+secant gain, settling and levels), a unity-gain transfer run with the
+compared rows' history (the charge that lands on fd), the PGA and hold bank
+driven from a bench column (gain, offset, drift and output limits), and the
+held core's .noise. The model then runs in Icarus, and its high-range output
+for 200 e- is set against a transistor row that feeds nothing into it."""
 
 import math
 import os
@@ -19,84 +21,56 @@ import measure  # noqa: E402
 import noise  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Design values and bench layout
+# Bench layout
 # ----------------------------------------------------------------------------
 
-C1_FF      = 400.0      # two 200 fF units
-C2_FF      = 200.0      # one unit, gain of 2
-VCM_V      = 1.7
-PGA_LOW_V  = 0.3        # the PGA's output span, 0.3 V to vdda - 0.2 V
-PGA_ROOM_V = 0.2
+VCM_V       = 1.7       # the PGA's reference from the bench
 
-ROWS        = [0, 0, 6000, 0, 0, 200]
-DARK_ROW    = 4
-SIGNAL_ROW  = 5
-PRIMING_ROW = 2
+ROWS        = [0, 6000, 0, 0, 200]
+DARK_ROW    = 3
+SIGNAL_ROW  = 4
 PACKET_E    = 200
 
-# noiseless sweep for the unity full scale, then seeded rows for the noise
-SWEEP_E     = [0, 200] + list(range(1000, 30001, 500))
-NOISE_ROWS  = 256
-NOISE_SEED  = 20261220
-LINEAR_PCT  = 1.0
+UNITY_TEST_E = 100
+CLIP_TEST_E  = 3000
+LINEAR_PCT   = 1.0
+
+# The line through the start of each PGA ramp is fitted over this column
+# excursion, where the output is far from both limits.
+FIT_SPAN_V  = (0.05, 0.3)
 
 ROW_LINE = re.compile(r"^row (\d+) (\S+) (\S+) (\S+) (\S+)$")
 ROWS_LINE = re.compile(r"^rows = (\d+)$")
 
 
 # ----------------------------------------------------------------------------
-# Figures from the transistors
+# Transfer run
 # ----------------------------------------------------------------------------
 
-def parameters(row_log, core_log, vdda, temperature):
-    """Model parameters from the transistor rows and the held core."""
-    names = ["test_charge_e", "test_step_open_v", "test_step_unity_v",
-             "fd_released_v", "unity_offset_v",
-             "settle_16us_v", "settle_17us_v", "settle_18us_v"]
-    for row in (PRIMING_ROW, DARK_ROW, SIGNAL_ROW):
-        names += [f"row_{kind}_{row}" for kind in
-                  ("hr", "fdt", "col", "colafter", "colmax", "colmin", "fdkick")]
-    f = measure.read_figures(row_log + core_log, names)
-
-    test = f["test_charge_e"] * measure.ELECTRON_CHARGE
-    if f["test_step_open_v"] <= 0 or f["test_step_unity_v"] <= 0:
-        raise measure.MeasureError("a test charge did not lower fd")
-    cfd_high = test / f["test_step_open_v"]
-    cfd_unity = test / f["test_step_unity_v"]
-
-    dark_step = f[f"row_fdt_{DARK_ROW}"]
-    signal_step = f[f"row_fdt_{SIGNAL_ROW}"]
-    if signal_step <= dark_step:
+def transfer_charge(text, dark_row=DARK_ROW, signal_row=SIGNAL_ROW):
+    """Electrons that land on fd in the dark row and in the packet's row of
+    the unity-gain transfer run, counted by the run's own test charge, and
+    the share of the packet, dark subtracted."""
+    f = measure.read_figures(text, [f"transfer_fdt_{dark_row}", f"transfer_fdt_{signal_row}",
+                                    "transfer_packet_e", "transfer_test_e",
+                                    "transfer_test_step_v"])
+    if f["transfer_test_e"] <= 0 or f["transfer_test_step_v"] <= 0:
+        raise measure.MeasureError("the transfer run's test charge did not lower fd")
+    if f["transfer_packet_e"] <= 0:
+        raise measure.MeasureError("the transfer run has no packet")
+    per_volt = f["transfer_test_e"] / f["transfer_test_step_v"]
+    dark = f[f"transfer_fdt_{dark_row}"] * per_volt
+    moved = f[f"transfer_fdt_{signal_row}"] * per_volt
+    if moved <= dark:
         raise measure.MeasureError("the packet did not lower fd below the dark row")
-    moved = signal_step * cfd_high / measure.ELECTRON_CHARGE
-    dark = dark_step * cfd_high / measure.ELECTRON_CHARGE
-    span = f[f"row_col_{SIGNAL_ROW}"] - f[f"row_colafter_{SIGNAL_ROW}"]
-    gain = span / signal_step
-    tau_us = settling_tau_us(f["settle_16us_v"], f["settle_17us_v"], f["settle_18us_v"], 1.0)
+    return {"dark_e": dark, "moved_e": moved,
+            "share": (moved - dark) / f["transfer_packet_e"],
+            "cfd_ff": per_volt * measure.ELECTRON_CHARGE * 1e15}
 
-    return {
-        "CFD_HIGH_FF":    cfd_high * 1e15,
-        "CFD_UNITY_FF":   cfd_unity * 1e15,
-        "FD_RESET_V":     f["fd_released_v"],
-        "TRANSFER_SHARE": (moved - dark) / PACKET_E,
-        "DARK_STEP_MV":   dark_step * 1e3,
-        "KICK_MV":        f[f"row_fdkick_{DARK_ROW}"] * 1e3,
-        "GAIN_OPEN":      gain,
-        "COL_OPEN_V":     f[f"row_col_{DARK_ROW}"],
-        "UNITY_OFFSET_V": f["unity_offset_v"],
-        "COL_LOW_V":      f[f"row_colmin_{PRIMING_ROW}"],
-        "COL_HIGH_V":     f[f"row_colmax_{DARK_ROW}"],
-        "TAU_HIGH_US":    tau_us,
-        "TAU_UNITY_US":   tau_us / (1 + gain),
-        "C1_FF":          C1_FF,
-        "C2_FF":          C2_FF,
-        "VCM_V":          VCM_V,
-        "PGA_OFFSET_V":   f[f"row_hr_{DARK_ROW}"] - VCM_V,
-        "PGA_LOW_V":      PGA_LOW_V,
-        "PGA_HIGH_V":     vdda - PGA_ROOM_V,
-        "TEMPERATURE_C":  temperature,
-    }, moved
 
+# ----------------------------------------------------------------------------
+# Test charges on fd
+# ----------------------------------------------------------------------------
 
 def settling_tau_us(first, second, third, spacing_us):
     """Time constant of an exponential through three samples equally
@@ -107,9 +81,179 @@ def settling_tau_us(first, second, third, spacing_us):
     return spacing_us / math.log(earlier / later)
 
 
-def transistor_high(row_log, row=SIGNAL_ROW):
-    f = measure.read_figures(row_log, [f"row_hr_{row}", f"row_hs_{row}"])
-    return f[f"row_hs_{row}"] - f[f"row_hr_{row}"]
+def block_parameters(text, open_e, unity_e=UNITY_TEST_E):
+    """Pixel parameters from the test-charge rows: row 0 carries open_e
+    electrons in the open loop and unity_e in unity gain, row 1 a charge
+    that takes the column to its lower clip."""
+    names = ["fd_released_v", "unity_offset_v", "held_col_v",
+             "unity_fd_step_v", "unity_col_step_v",
+             "settle_16us_v", "settle_17us_v", "settle_18us_v",
+             "row_hr_0", "row_hs_0", "row_fdt_0", "row_col_0", "row_colafter_0",
+             "row_colmax_0", "row_fdkick_0", "row_colmin_1"]
+    f = measure.read_figures(text, names)
+    if open_e <= 0 or unity_e <= 0:
+        raise measure.MeasureError("test charges must be positive")
+    if f["row_fdt_0"] <= 0 or f["unity_fd_step_v"] <= 0:
+        raise measure.MeasureError("a test charge did not lower fd")
+
+    open_step = f["row_fdt_0"]
+    span = f["row_col_0"] - f["row_colafter_0"]
+    gain = span / open_step
+    if gain <= 1:
+        raise measure.MeasureError(f"open-loop gain of {gain:.4g}")
+    follower = f["unity_col_step_v"] / f["unity_fd_step_v"]
+    tau_us = settling_tau_us(f["settle_16us_v"], f["settle_17us_v"],
+                             f["settle_18us_v"], 1.0)
+    charge = measure.ELECTRON_CHARGE
+    return {
+        "CFD_HIGH_FF":    open_e * charge / open_step * 1e15,
+        "CFD_UNITY_FF":   unity_e * charge / f["unity_fd_step_v"] * 1e15,
+        "FD_RESET_V":     f["fd_released_v"],
+        "KICK_MV":        f["row_fdkick_0"] * 1e3,
+        "GAIN_OPEN":      gain,
+        "FOLLOWER_GAIN":  follower,
+        "COL_OPEN_V":     f["row_col_0"],
+        "UNITY_OFFSET_V": f["unity_offset_v"],
+        "COL_LOW_V":      f["row_colmin_1"],
+        "COL_HIGH_V":     f["row_colmax_0"],
+        "TAU_HIGH_US":    tau_us,
+        "TAU_UNITY_US":   tau_us / (1 + gain),
+    }, {"held_col_v": f["held_col_v"],
+        "hold_gain": (f["row_hs_0"] - f["row_hr_0"]) / open_step}
+
+
+# ----------------------------------------------------------------------------
+# PGA run
+# ----------------------------------------------------------------------------
+
+def ramp_limit(inputs, outputs, fit_span=FIT_SPAN_V, linear_pct=LINEAR_PCT):
+    """Follows an output driven by a monotonic input ramp that starts at
+    inputs[0]. A line is fitted where the input has moved by fit_span, and
+    the limit is the first point where the output falls short of the line's
+    excursion by linear_pct, interpolated between samples. Returns the
+    input's excursion and the output there."""
+    if len(inputs) != len(outputs) or len(inputs) < 10:
+        raise measure.MeasureError("a ramp needs ten samples or more")
+    start = inputs[0]
+    excursion = [abs(value - start) for value in inputs]
+    inside = [k for k, value in enumerate(excursion) if fit_span[0] <= value <= fit_span[1]]
+    if len(inside) < 3:
+        raise measure.MeasureError("too few ramp samples in the fitted span")
+    xs = [inputs[k] for k in inside]
+    ys = [outputs[k] for k in inside]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx == 0:
+        raise measure.MeasureError("the ramp does not move")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    offset = mean_y - slope * mean_x
+    origin = offset + slope * start
+    previous = None
+    for k in range(inside[-1], len(inputs)):
+        ideal = offset + slope * inputs[k] - origin
+        error = 100 * (ideal - (outputs[k] - origin)) / ideal
+        if error > linear_pct:
+            if previous is None:
+                raise measure.MeasureError("the ramp starts beyond its limit")
+            last, last_error = previous
+            share = (linear_pct - last_error) / (error - last_error)
+            return (excursion[last] + share * (excursion[k] - excursion[last]),
+                    outputs[last] + share * (outputs[k] - outputs[last]))
+        previous = (k, error)
+    raise measure.MeasureError("the ramp never reaches its limit")
+
+
+def ramp_window(times, values, start, end):
+    inside = [k for k, time in enumerate(times) if start <= time <= end]
+    if len(inside) < 10:
+        raise measure.MeasureError("too few samples in a ramp window")
+    return [values["col"][k] for k in inside], [values["pout"][k] for k in inside]
+
+
+def pga_parameters(text, waveform_path):
+    """Closed-loop gain, offset and drift at the hold bank from the cycles
+    with and without a column step, and the output limits from the ramps."""
+    f = measure.read_figures(text, ["pga_hr_zero", "pga_hs_zero", "pga_col_step_zero",
+                                    "pga_hr_step", "pga_hs_step", "pga_col_step",
+                                    "ramp_low_start_s", "ramp_low_end_s",
+                                    "ramp_high_start_s", "ramp_high_end_s"])
+    step = f["pga_col_step"] - f["pga_col_step_zero"]
+    if step <= 0:
+        raise measure.MeasureError("the bench column did not fall")
+    zero = f["pga_hs_zero"] - f["pga_hr_zero"]
+    gain = ((f["pga_hs_step"] - f["pga_hr_step"]) - zero) / step
+    if gain <= 0:
+        raise measure.MeasureError(f"PGA gain of {gain:.4g}")
+
+    times, values = measure.read_waveforms(waveform_path, ["pout", "col"])
+    low_swing, low = ramp_limit(*ramp_window(times, values, f["ramp_low_start_s"],
+                                             f["ramp_low_end_s"]))
+    _, high = ramp_limit(*ramp_window(times, values, f["ramp_high_start_s"],
+                                      f["ramp_high_end_s"]))
+    if not low < f["pga_hr_zero"] < high:
+        raise measure.MeasureError("the PGA's limits do not bracket its reset level")
+    return {
+        "PGA_GAIN":       gain,
+        "PGA_OFFSET_V":   f["pga_hr_zero"] - VCM_V,
+        "PGA_DRIFT_V_US": zero / 9.0,
+        "PGA_LOW_V":      low,
+        "PGA_HIGH_V":     high,
+    }, low_swing
+
+
+# ----------------------------------------------------------------------------
+# Noise of the held core
+# ----------------------------------------------------------------------------
+
+def held_noise(core_text, spectrum_path, held_col_v, hold_gain, interval_us):
+    """High-range noise at fd in electrons, once the held core's operating
+    point and fd-to-hold gain agree with the test-charge row."""
+    f = measure.read_figures(core_text, ["op_col_v", "ac_gain", "fd_cap_ff"])
+    if hold_gain <= 0:
+        raise measure.MeasureError("the test charge gave no high-range output")
+    if abs(f["op_col_v"] - held_col_v) > 0.020:
+        raise measure.MeasureError("operating point: column %.4f V against %.4f V "
+                                   "in the transient" % (f["op_col_v"], held_col_v))
+    if abs(f["ac_gain"] - hold_gain) > 0.10 * hold_gain:
+        raise measure.MeasureError("fd-to-hold gain %.3g against %.3g in the "
+                                   "transient" % (f["ac_gain"], hold_gain))
+    if f["fd_cap_ff"] <= 0:
+        raise measure.MeasureError("fd capacitance is not positive")
+    frequencies, densities = measure.read_spectrum(spectrum_path)
+    rms = measure.cds_noise(frequencies, densities, interval_us * 1e-6) / f["ac_gain"]
+    return rms * f["fd_cap_ff"] * 1e-15 / measure.ELECTRON_CHARGE
+
+
+# ----------------------------------------------------------------------------
+# Compared rows and figures
+# ----------------------------------------------------------------------------
+
+def compared(text, cfd_high_ff, dark_row=DARK_ROW, signal_row=SIGNAL_ROW):
+    """High outputs of the compared dark and packet rows, and the charge
+    that landed on fd in the packet's row."""
+    names = [f"compared_{kind}_{row}" for row in (dark_row, signal_row)
+             for kind in ("hr", "hs", "fdt")]
+    f = measure.read_figures(text, names)
+    high = {row: f[f"compared_hs_{row}"] - f[f"compared_hr_{row}"]
+            for row in (dark_row, signal_row)}
+    if high[signal_row] <= 0:
+        raise measure.MeasureError("the transistors' high output is not positive")
+    moved = f[f"compared_fdt_{signal_row}"] * cfd_high_ff * 1e-15 / measure.ELECTRON_CHARGE
+    return high[dark_row], high[signal_row], moved
+
+
+def unity_full_scale(low_swing, params):
+    """Electrons on fd whose unity-gain step takes ls down to the PGA's
+    lower limit."""
+    if params["FOLLOWER_GAIN"] <= 0 or low_swing <= 0:
+        raise measure.MeasureError("no unity-range swing")
+    fd_step = low_swing / params["FOLLOWER_GAIN"]
+    return fd_step * params["CFD_UNITY_FF"] * 1e-15 / measure.ELECTRON_CHARGE
+
+
+def open_loop_gain_ratio(params):
+    """A over C_FD in fF, which the architecture bounds at 14."""
+    return params["GAIN_OPEN"] / params["CFD_HIGH_FF"]
 
 
 # ----------------------------------------------------------------------------
@@ -147,6 +291,13 @@ def read_rows(text, count):
     return rows
 
 
+MODEL_KEYS = ("CFD_HIGH_FF", "CFD_UNITY_FF", "FD_RESET_V", "TRANSFER_SHARE", "DARK_E",
+              "KICK_MV", "GAIN_OPEN", "COL_OPEN_V", "UNITY_OFFSET_V", "COL_LOW_V",
+              "COL_HIGH_V", "TAU_HIGH_US", "TAU_UNITY_US", "PGA_GAIN", "VCM_V",
+              "PGA_OFFSET_V", "PGA_DRIFT_V_US", "PGA_LOW_V", "PGA_HIGH_V",
+              "NOISE_HIGH_E", "TEMPERATURE_C")
+
+
 def run_model(root, folder, params, packets, name, noisy=False, seed=1):
     """Runs the sequencer and the model over one row per packet and
     returns the held samples of each row."""
@@ -155,7 +306,7 @@ def run_model(root, folder, params, packets, name, noisy=False, seed=1):
     with open(packet_path, "w") as out:
         out.write("".join(f"{packet:.6g}\n" for packet in packets))
     binary = os.path.join(folder, f"{name}.vvp")
-    overrides = [f"-Pmodel_tb.{key}={value:.9g}" for key, value in params.items()]
+    overrides = [f"-Pmodel_tb.{key}={params[key]:.9g}" for key in MODEL_KEYS if key in params]
     overrides += [f"-Pmodel_tb.NOISE={1 if noisy else 0}", f"-Pmodel_tb.SEED={seed}"]
     sources = [os.path.join(root, path) for path in
                ("benches/model_tb.sv", "rtl/channel_model.sv", "rtl/row_sequencer.sv")]
@@ -208,11 +359,6 @@ def full_scale(packets, outputs, reference_packet, linear_pct=LINEAR_PCT):
     raise measure.MeasureError("the sweep never reaches full scale")
 
 
-def rms(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -222,62 +368,64 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    vdda = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     benches = os.path.join(root, "benches")
     cells, flat = noise.netlist_cells(netlist)
 
-    # transistor rows and the held core
-    row_log = noise.run(noise.deck(os.path.join(benches, "model_row.sp"), root, header,
-                                   netlist, cells=cells, flat=flat), "model_row", folder)
-    held = measure.read_figures(row_log, ["held_fd_v", "held_inn_v"])
-    core_log = noise.run(noise.deck(os.path.join(benches, "noise_core.sp"), root, header,
-                                    netlist,
-                                    f".param fd_level = {held['held_fd_v']:.6f}\n"
-                                    f".param inn_level = {held['held_inn_v']:.6f}\n",
-                                    cells=cells, flat=flat),
-                         "model_core", folder)
-    noise_figures = measure.noise_figures(row_log + core_log,
-                                          os.path.join(folder, "noise.txt"),
-                                          dark_row=DARK_ROW, signal_row=SIGNAL_ROW)
-    params, moved = parameters(row_log, core_log, vdda, temperature)
-    params["NOISE_HIGH_E"] = noise_figures["noise_e"]
+    def simulate(deck, extra="", name=None):
+        return noise.run(noise.deck(os.path.join(benches, f"{deck}.sp"), root, header,
+                                    netlist, extra, cells=cells, flat=flat),
+                         name or deck, folder)
 
-    # agreement at the hold bank, noiseless as the transient is
+    # landed charge in unity gain, then a test charge of its size
+    transfer = transfer_charge(simulate("model_transfer"))
+    open_e = round(transfer["moved_e"])
+    block_log = simulate("model_block", f".param qopen = {open_e}\n"
+                                        f".param qunity = {UNITY_TEST_E}\n"
+                                        f".param qclip = {CLIP_TEST_E}\n")
+    params, held = block_parameters(block_log, open_e)
+    pga_log = simulate("model_pga")
+    pga, low_swing = pga_parameters(pga_log, os.path.join(folder, "model_pga.txt"))
+    params.update(pga)
+
+    # high-range noise of the core held at the test row's levels
+    levels = measure.read_figures(block_log, ["held_fd_v", "held_inn_v", "cds_interval_us"])
+    core_log = simulate("noise_core", f".param fd_level = {levels['held_fd_v']:.6f}\n"
+                                      f".param inn_level = {levels['held_inn_v']:.6f}\n",
+                        "model_core")
+    params["NOISE_HIGH_E"] = held_noise(core_log, os.path.join(folder, "noise.txt"),
+                                        held["held_col_v"], held["hold_gain"],
+                                        levels["cds_interval_us"])
+    params.update(TRANSFER_SHARE=transfer["share"], DARK_E=transfer["dark_e"],
+                  VCM_V=VCM_V, TEMPERATURE_C=temperature)
+
+    # the compared rows, which feed nothing into the model
+    dark_high, transistors, moved = compared(simulate("model_row"), params["CFD_HIGH_FF"])
     rows = run_model(root, folder, params, ROWS, "model_rows")
     model_high = high(rows[SIGNAL_ROW])
-    transistors = transistor_high(row_log)
-    if transistors <= 0:
-        raise measure.MeasureError("the transistors' high output is not positive")
-    error_pct = 100 * abs(model_high - transistors) / transistors
-    dark_error = high(rows[DARK_ROW]) - transistor_high(row_log, DARK_ROW)
-
-    # unity full scale and high-range noise, from the model
-    sweep = run_model(root, folder, params, SWEEP_E, "model_sweep")
-    fs_packet = full_scale(SWEEP_E, [unity(samples) for samples in sweep], 1000)
-    fs_fd = params["TRANSFER_SHARE"] * fs_packet
-    noisy = run_model(root, folder, params, [0] * NOISE_ROWS, "model_noise",
-                      noisy=True, seed=NOISE_SEED)
-    per_electron = (high(sweep[1]) - high(sweep[0])) / (PACKET_E * params["TRANSFER_SHARE"])
-    model_noise = rms([high(samples) for samples in noisy]) / per_electron
-    if model_noise <= 0:
-        raise measure.MeasureError("the model's noise rows are silent")
+    unity_fs = unity_full_scale(low_swing, params)
 
     figures = {
-        "high_error_pct":     error_pct,
+        "high_error_pct":     100 * abs(model_high - transistors) / transistors,
         "model_high_mv":      1e3 * model_high,
         "transistor_high_mv": 1e3 * transistors,
-        "dark_error_mv":      1e3 * dark_error,
         "moved_e":            moved,
+        "model_moved_e":      transfer["moved_e"],
+        "dark_error_mv":      1e3 * (high(rows[DARK_ROW]) - dark_high),
+        "dark_e":             transfer["dark_e"],
+        "transfer_share":     transfer["share"],
         "cfd_high_ff":        params["CFD_HIGH_FF"],
         "cfd_unity_ff":       params["CFD_UNITY_FF"],
         "gain_open":          params["GAIN_OPEN"],
+        "gain_per_cfd":       open_loop_gain_ratio(params),
         "tau_us":             params["TAU_HIGH_US"],
+        "pga_gain":           params["PGA_GAIN"],
         "pga_offset_mv":      1e3 * params["PGA_OFFSET_V"],
+        "pga_low_v":          params["PGA_LOW_V"],
+        "pga_high_v":         params["PGA_HIGH_V"],
         "noise_e":            params["NOISE_HIGH_E"],
-        "model_noise_e":      model_noise,
-        "unity_fs_e":         fs_fd,
-        "dr_db":              20 * math.log10(fs_fd / model_noise),
+        "unity_fs_e":         unity_fs,
+        "dr_db":              20 * math.log10(unity_fs / params["NOISE_HIGH_E"]),
     }
     with open(os.path.join(folder, "model_parameters.txt"), "w") as out:
         out.write("".join(f"{key} = {value:.9g}\n" for key, value in params.items()))

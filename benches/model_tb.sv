@@ -14,7 +14,7 @@ module model_tb;
   parameter real CFD_UNITY_FF   = 1.9;
   parameter real FD_RESET_V     = 2.47;
   parameter real TRANSFER_SHARE = 1.0;
-  parameter real DARK_STEP_MV   = 0.0;
+  parameter real DARK_E         = 0.0;
   parameter real KICK_MV        = 0.0;
   parameter real GAIN_OPEN      = 25.0;
   parameter real COL_OPEN_V     = 2.3;
@@ -23,10 +23,10 @@ module model_tb;
   parameter real COL_HIGH_V     = 2.9;
   parameter real TAU_HIGH_US    = 1.0;
   parameter real TAU_UNITY_US   = 0.05;
-  parameter real C1_FF          = 400.0;
-  parameter real C2_FF          = 200.0;
+  parameter real PGA_GAIN       = 2.0;
   parameter real VCM_V          = 1.7;
   parameter real PGA_OFFSET_V   = 0.0;
+  parameter real PGA_DRIFT_V_US = 0.0;
   parameter real PGA_LOW_V      = 0.3;
   parameter real PGA_HIGH_V     = 3.1;
   parameter real NOISE_HIGH_E   = 2.0;
@@ -58,7 +58,7 @@ module model_tb;
     .CFD_UNITY_FF   (CFD_UNITY_FF),
     .FD_RESET_V     (FD_RESET_V),
     .TRANSFER_SHARE (TRANSFER_SHARE),
-    .DARK_STEP_MV   (DARK_STEP_MV),
+    .DARK_E         (DARK_E),
     .KICK_MV        (KICK_MV),
     .GAIN_OPEN      (GAIN_OPEN),
     .COL_OPEN_V     (COL_OPEN_V),
@@ -67,10 +67,10 @@ module model_tb;
     .COL_HIGH_V     (COL_HIGH_V),
     .TAU_HIGH_US    (TAU_HIGH_US),
     .TAU_UNITY_US   (TAU_UNITY_US),
-    .C1_FF          (C1_FF),
-    .C2_FF          (C2_FF),
+    .PGA_GAIN       (PGA_GAIN),
     .VCM_V          (VCM_V),
     .PGA_OFFSET_V   (PGA_OFFSET_V),
+    .PGA_DRIFT_V_US (PGA_DRIFT_V_US),
     .PGA_LOW_V      (PGA_LOW_V),
     .PGA_HIGH_V     (PGA_HIGH_V),
     .NOISE_HIGH_E   (NOISE_HIGH_E),

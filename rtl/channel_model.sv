@@ -10,7 +10,7 @@ module channel_model #(
   parameter real CFD_UNITY_FF    = 1.9,     // unity gain, charge over fd step
   parameter real FD_RESET_V      = 2.47,    // fd after the reset is released
   parameter real TRANSFER_SHARE  = 1.0,     // electrons moved per packet electron
-  parameter real DARK_STEP_MV    = 0.0,     // open-loop fd fall of a dark transfer
+  parameter real DARK_E          = 0.0,     // electrons moved by a dark transfer
   parameter real KICK_MV         = 0.0,     // fd rise while the transfer gate is on
 
   // pixel OTA and column
@@ -23,10 +23,10 @@ module channel_model #(
   parameter real TAU_UNITY_US    = 0.05,
 
   // column PGA
-  parameter real C1_FF           = 400.0,
-  parameter real C2_FF           = 200.0,
+  parameter real PGA_GAIN        = 2.0,     // closed loop, from a run of the PGA alone
   parameter real VCM_V           = 1.7,
   parameter real PGA_OFFSET_V    = 0.0,
+  parameter real PGA_DRIFT_V_US  = 0.0,     // output drift while released
   parameter real PGA_LOW_V       = 0.3,
   parameter real PGA_HIGH_V      = 3.1,
 
@@ -69,8 +69,6 @@ module channel_model #(
   localparam real VOLT_UNITY = Q_E / (CFD_UNITY_FF * 1e-15);
   localparam real KTC_E      = $sqrt(K_B * (TEMPERATURE_C + 273.15)
                                      * CFD_UNITY_FF * 1e-15) / Q_E;
-  localparam real PGA_GAIN   = C1_FF / C2_FF;
-  localparam real DARK_E     = DARK_STEP_MV * 1e-3 / VOLT_HIGH;
 
   // --------------------------------------------------------------------------
   // State
@@ -82,6 +80,7 @@ module channel_model #(
   real    open_fd_v;          // fd when the loop opened
   real    col_target;
   real    col_reference;      // column sampled on C1
+  real    pga_drift;
   integer seed;
 
   logic   rst_last;
@@ -110,6 +109,7 @@ module channel_model #(
     col_v         = FD_RESET_V + UNITY_OFFSET_V;
     col_reference = col_v;
     pga_v         = VCM_V + PGA_OFFSET_V;
+    pga_drift     = 0.0;
     hr_v          = pga_v;
     hs_v          = pga_v;
     lr_v          = pga_v;
@@ -163,9 +163,11 @@ module channel_model #(
     // switched-capacitor PGA
     if (pga_rst) begin
       col_reference = col_v;
+      pga_drift     = 0.0;
       pga_v         = VCM_V + PGA_OFFSET_V;
     end else begin
-      pga_v = clamp(VCM_V + PGA_OFFSET_V - PGA_GAIN * (col_v - col_reference),
+      pga_drift = pga_drift + PGA_DRIFT_V_US * STEP_NS * 1e-3;
+      pga_v = clamp(VCM_V + PGA_OFFSET_V + pga_drift - PGA_GAIN * (col_v - col_reference),
                     PGA_LOW_V, PGA_HIGH_V);
     end
 

@@ -21,47 +21,88 @@ def read(name):
         return case.read()
 
 
+def case(name):
+    return os.path.join(CASES, name)
+
+
 # ----------------------------------------------------------------------------
-# Parameters from the transistor rows
+# Transfer run
 # ----------------------------------------------------------------------------
 
-def test_parameters_known_answer():
-    params, moved = model.parameters(read("row.log"), "", vdda=3.3, temperature=27)
-    assert params["CFD_HIGH_FF"] == pytest.approx(100 * Q / 0.008 * 1e15, rel=1e-9)
+def test_transfer_charge_known_answer():
+    result = model.transfer_charge(read("transfer.log"))
+    assert result["dark_e"] == pytest.approx(12.5, rel=1e-9)
+    assert result["moved_e"] == pytest.approx(125.0, rel=1e-9)
+    assert result["share"] == pytest.approx((125.0 - 12.5) / 200, rel=1e-9)
+    assert result["cfd_ff"] == pytest.approx(100 * Q / 0.008 * 1e15, rel=1e-9)
+
+
+def test_transfer_charge_missing_meter_fails():
+    text = read("transfer.log").replace("transfer_test_step_v = 0.008\n", "")
+    with pytest.raises(measure.MeasureError):
+        model.transfer_charge(text)
+
+
+def test_transfer_charge_garbled_fails():
+    text = read("transfer.log").replace("transfer_fdt_4 = 0.0100", "transfer_fdt_4 = 0.01OO")
+    with pytest.raises(measure.MeasureError):
+        model.transfer_charge(text)
+
+
+def test_transfer_charge_packet_below_dark_fails():
+    text = read("transfer.log").replace("transfer_fdt_4 = 0.0100", "transfer_fdt_4 = 0.0005")
+    with pytest.raises(measure.MeasureError):
+        model.transfer_charge(text)
+
+
+def test_transfer_charge_meter_sign_fails():
+    text = read("transfer.log").replace("transfer_test_step_v = 0.008", "transfer_test_step_v = -0.008")
+    with pytest.raises(measure.MeasureError):
+        model.transfer_charge(text)
+
+
+# ----------------------------------------------------------------------------
+# Test charges on fd
+# ----------------------------------------------------------------------------
+
+def test_block_parameters_known_answer():
+    params, held = model.block_parameters(read("block.log"), 125)
+    assert params["CFD_HIGH_FF"] == pytest.approx(125 * Q / 0.008 * 1e15, rel=1e-9)
     assert params["CFD_UNITY_FF"] == pytest.approx(100 * Q / 0.010 * 1e15, rel=1e-9)
-    assert moved == pytest.approx(125.0, rel=1e-9)
-    assert params["TRANSFER_SHARE"] == pytest.approx((125.0 - 12.5) / 200, rel=1e-9)
-    assert params["DARK_STEP_MV"] == pytest.approx(1.0)
-    assert params["GAIN_OPEN"] == pytest.approx(25.0, rel=1e-9)
+    assert params["GAIN_OPEN"] == pytest.approx(0.25 / 0.008, rel=1e-9)
+    assert params["FOLLOWER_GAIN"] == pytest.approx(0.96, rel=1e-9)
     assert params["TAU_HIGH_US"] == pytest.approx(0.8, rel=1e-6)
-    assert params["TAU_UNITY_US"] == pytest.approx(0.8 / 26, rel=1e-6)
-    assert params["PGA_OFFSET_V"] == pytest.approx(0.015, abs=1e-12)
-    assert params["PGA_HIGH_V"] == pytest.approx(3.1)
+    assert params["TAU_UNITY_US"] == pytest.approx(0.8 / (1 + 31.25), rel=1e-6)
     assert params["COL_LOW_V"] == pytest.approx(1.25)
     assert params["COL_HIGH_V"] == pytest.approx(3.2)
+    assert params["COL_OPEN_V"] == pytest.approx(2.45)
     assert params["KICK_MV"] == pytest.approx(95.0)
+    assert held["hold_gain"] == pytest.approx(0.5 / 0.008, rel=1e-9)
 
 
-def test_parameters_missing_figure_fails():
-    text = read("row.log").replace("test_step_unity_v = 0.010\n", "")
+def test_block_parameters_scale_with_test_charge():
+    small, _ = model.block_parameters(read("block.log"), 100)
+    large, _ = model.block_parameters(read("block.log"), 200)
+    assert large["CFD_HIGH_FF"] == pytest.approx(2 * small["CFD_HIGH_FF"], rel=1e-9)
+    assert large["GAIN_OPEN"] == pytest.approx(small["GAIN_OPEN"], rel=1e-9)
+
+
+def test_block_parameters_missing_figure_fails():
+    text = read("block.log").replace("unity_fd_step_v = 0.010\n", "")
     with pytest.raises(measure.MeasureError):
-        model.parameters(text, "", vdda=3.3, temperature=27)
+        model.block_parameters(text, 125)
 
 
-def test_parameters_test_charge_sign_fails():
-    text = read("row.log").replace("test_step_open_v = 0.008", "test_step_open_v = -0.008")
+def test_block_parameters_test_charge_sign_fails():
+    text = read("block.log").replace("row_fdt_0 = 0.0080", "row_fdt_0 = -0.0080")
     with pytest.raises(measure.MeasureError):
-        model.parameters(text, "", vdda=3.3, temperature=27)
+        model.block_parameters(text, 125)
 
 
-def test_parameters_packet_below_dark_fails():
-    text = read("row.log").replace("row_fdt_5 = 0.0100", "row_fdt_5 = 0.0005")
+def test_block_parameters_rising_column_fails():
+    text = read("block.log").replace("row_colafter_0 = 2.2000", "row_colafter_0 = 2.7000")
     with pytest.raises(measure.MeasureError):
-        model.parameters(text, "", vdda=3.3, temperature=27)
-
-
-def test_transistor_high_is_signal_less_reference():
-    assert model.transistor_high(read("row.log")) == pytest.approx(0.5)
+        model.block_parameters(text, 125)
 
 
 # ----------------------------------------------------------------------------
@@ -83,6 +124,127 @@ def test_settling_tau_growing_fails():
 def test_settling_tau_flat_fails():
     with pytest.raises(measure.MeasureError):
         model.settling_tau_us(2.0, 2.0, 2.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# PGA run
+# ----------------------------------------------------------------------------
+
+def ramp(excursion, slope, clip, count=200):
+    inputs = [2.45 + excursion * k / count for k in range(count + 1)]
+    outputs = [1.717 + max(min(slope * (value - 2.45), clip), -clip) for value in inputs]
+    return inputs, outputs
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_ramp_limit_at_the_clip(direction):
+    # the output stops 1.2 V from its start, which the line reaches at an
+    # excursion of 0.6 V, and 1% short of the line at 0.6 / 0.99 V
+    inputs, outputs = ramp(direction * 1.0, -2.0, 1.2)
+    swing, level = model.ramp_limit(inputs, outputs)
+    assert swing == pytest.approx(0.6 / 0.99, rel=2e-3)
+    assert level == pytest.approx(1.717 + direction * -1.2, abs=1e-3)
+
+
+def test_ramp_limit_follows_the_gain():
+    inputs, outputs = ramp(1.0, -2.0, 1.2)
+    double, _ = model.ramp_limit(inputs, outputs)
+    inputs, outputs = ramp(1.0, -4.0, 1.2)
+    single, _ = model.ramp_limit(inputs, outputs)
+    assert double == pytest.approx(2 * single, rel=5e-3)
+
+
+def test_ramp_limit_never_reached_fails():
+    inputs, outputs = ramp(0.5, -2.0, 5.0)
+    with pytest.raises(measure.MeasureError):
+        model.ramp_limit(inputs, outputs)
+
+
+def test_ramp_limit_short_fails():
+    with pytest.raises(measure.MeasureError):
+        model.ramp_limit([2.45, 2.5, 2.6], [1.7, 1.6, 1.5])
+
+
+def test_pga_parameters_known_answer():
+    params, swing = model.pga_parameters(read("pga.log"), case("pga_ramp.txt"))
+    assert params["PGA_GAIN"] == pytest.approx(2.0, rel=1e-9)
+    assert params["PGA_OFFSET_V"] == pytest.approx(0.017, abs=1e-12)
+    assert params["PGA_DRIFT_V_US"] == pytest.approx(0.0009 / 9, rel=1e-6)
+    assert params["PGA_LOW_V"] == pytest.approx(0.3, abs=2e-3)
+    assert params["PGA_HIGH_V"] == pytest.approx(3.1, abs=2e-3)
+    assert swing == pytest.approx(1.417 / 2 / 0.99, rel=5e-3)
+
+
+def test_pga_parameters_rising_step_fails():
+    text = read("pga.log").replace("pga_col_step = 0.3", "pga_col_step = -0.3")
+    with pytest.raises(measure.MeasureError):
+        model.pga_parameters(text, case("pga_ramp.txt"))
+
+
+def test_pga_parameters_missing_waveform_fails():
+    with pytest.raises(OSError):
+        model.pga_parameters(read("pga.log"), case("no_such_ramp.txt"))
+
+
+def test_pga_parameters_missing_figure_fails():
+    text = read("pga.log").replace("pga_hs_step = 2.3179\n", "")
+    with pytest.raises(measure.MeasureError):
+        model.pga_parameters(text, case("pga_ramp.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Noise, compared rows and full scale
+# ----------------------------------------------------------------------------
+
+def test_held_noise_known_answer():
+    # 60 uV/rtHz flat from 1 to 101 MHz, double sampled, over a gain of 60
+    # and on 2 fF
+    expected = 60e-6 * math.sqrt(2 * 100e6) / 60 * 2e-15 / Q
+    value = model.held_noise(read("core.log"), case("spectrum.txt"), 2.46, 60.0, 9.0)
+    assert value == pytest.approx(expected, rel=1e-3)
+
+
+def test_held_noise_operating_point_off_fails():
+    with pytest.raises(measure.MeasureError):
+        model.held_noise(read("core.log"), case("spectrum.txt"), 2.50, 60.0, 9.0)
+
+
+def test_held_noise_gain_off_fails():
+    with pytest.raises(measure.MeasureError):
+        model.held_noise(read("core.log"), case("spectrum.txt"), 2.46, 30.0, 9.0)
+
+
+def test_compared_known_answer():
+    dark, signal, moved = model.compared(read("compared.log"), 2.0)
+    assert dark == pytest.approx(0.05)
+    assert signal == pytest.approx(0.44)
+    assert moved == pytest.approx(0.009 * 2e-15 / Q, rel=1e-9)
+
+
+def test_compared_missing_row_fails():
+    text = read("compared.log").replace("compared_hs_4 = 2.1570\n", "")
+    with pytest.raises(measure.MeasureError):
+        model.compared(text, 2.0)
+
+
+def test_compared_negative_output_fails():
+    text = read("compared.log").replace("compared_hs_4 = 2.1570", "compared_hs_4 = 1.6000")
+    with pytest.raises(measure.MeasureError):
+        model.compared(text, 2.0)
+
+
+def test_unity_full_scale_known_answer():
+    params = {"FOLLOWER_GAIN": 0.96, "CFD_UNITY_FF": 1.6}
+    assert model.unity_full_scale(0.72, params) == pytest.approx(0.75 * 1.6e-15 / Q, rel=1e-9)
+
+
+def test_unity_full_scale_without_swing_fails():
+    with pytest.raises(measure.MeasureError):
+        model.unity_full_scale(0.0, {"FOLLOWER_GAIN": 0.96, "CFD_UNITY_FF": 1.6})
+
+
+def test_gain_per_cfd():
+    assert model.open_loop_gain_ratio({"GAIN_OPEN": 28.0, "CFD_HIGH_FF": 2.0}) == pytest.approx(14.0)
 
 
 # ----------------------------------------------------------------------------
@@ -117,7 +279,7 @@ def test_read_rows_error_line_fails():
 
 
 # ----------------------------------------------------------------------------
-# Full scale
+# Full scale of a model sweep
 # ----------------------------------------------------------------------------
 
 def clipped(packets, slope, dark, clip):

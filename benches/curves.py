@@ -107,7 +107,7 @@ def snr(root, folder, params, high_fs):
 
 def spectrum(folder):
     logs = ""
-    for name in ("model_row.log", "model_core.log"):
+    for name in ("model_block.log", "model_core.log"):
         with open(os.path.join(folder, name)) as log:
             logs += log.read()
     f = measure.read_figures(logs, ["ac_gain", "fd_cap_ff", "cds_interval_us"])

@@ -40,20 +40,24 @@ SOURCE = {
 
 # model figures by corner: file, name, title, scale
 MODEL = [
-    ("model_parameters.txt", "CFD_HIGH_FF",    "C_FD open loop (fF)",              1),
-    ("model_parameters.txt", "CFD_UNITY_FF",   "C_FD unity gain (fF)",             1),
-    ("model_parameters.txt", "GAIN_OPEN",      "A, secant over the span",          1),
-    ("model_parameters.txt", "TRANSFER_SHARE", "charge on fd per packet electron", 1),
-    ("model_parameters.txt", "DARK_STEP_MV",   "fd step of a dark transfer (mV)",  1),
-    ("model_parameters.txt", "TAU_HIGH_US",    "open-loop tau (us)",               1),
-    ("model_parameters.txt", "COL_OPEN_V",     "column after the loop opens (V)",  1),
-    ("model_parameters.txt", "PGA_OFFSET_V",   "PGA output offset (mV)",           1e3),
-    ("model_parameters.txt", "NOISE_HIGH_E",   "high-range noise (e- rms)",        1),
-    ("command.log",          "model_high_mv",      "model, 200 e- row (mV)",       1),
-    ("command.log",          "transistor_high_mv", "transistors, 200 e- row (mV)", 1),
-    ("command.log",          "high_error_pct",     "error (%)",                    1),
-    ("command.log",          "unity_fs_e",         "unity full scale at fd (e-)",  1),
-    ("command.log",          "dr_db",              "dynamic range (dB)",           1),
+    ("model_parameters.txt", "CFD_HIGH_FF",    "C_FD open loop (fF)",               1),
+    ("model_parameters.txt", "CFD_UNITY_FF",   "C_FD unity gain (fF)",              1),
+    ("model_parameters.txt", "GAIN_OPEN",      "A, test charge of the packet's size", 1),
+    ("model_parameters.txt", "TRANSFER_SHARE", "charge on fd per packet electron",  1),
+    ("model_parameters.txt", "DARK_E",         "charge of a dark transfer (e-)",    1),
+    ("model_parameters.txt", "TAU_HIGH_US",    "open-loop tau (us)",                1),
+    ("model_parameters.txt", "COL_OPEN_V",     "column after the loop opens (V)",   1),
+    ("model_parameters.txt", "PGA_GAIN",       "PGA closed-loop gain",              1),
+    ("model_parameters.txt", "PGA_OFFSET_V",   "PGA output offset (mV)",            1e3),
+    ("model_parameters.txt", "PGA_LOW_V",      "PGA lower limit (V)",               1),
+    ("model_parameters.txt", "NOISE_HIGH_E",   "high-range noise (e- rms)",         1),
+    ("command.log",          "model_high_mv",      "model, 200 e- row (mV)",        1),
+    ("command.log",          "model_moved_e",      "model, charge on fd (e-)",      1),
+    ("command.log",          "transistor_high_mv", "transistors, 200 e- row (mV)",  1),
+    ("command.log",          "moved_e",            "transistors, charge on fd (e-)", 1),
+    ("command.log",          "high_error_pct",     "error (%)",                     1),
+    ("command.log",          "unity_fs_e",         "unity full scale at fd (e-)",   1),
+    ("command.log",          "dr_db",              "dynamic range (dB)",            1),
 ]
 
 

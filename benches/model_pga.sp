@@ -6,8 +6,9 @@
 * column through 1 kohm. Two cycles in the high range's timing, the first
 * with no column step and the second with a fall of dstep, both through a
 * kick of 0.7 V where the transfer gate would be on, give the PGA's gain,
-* offset and drift at the hold bank. Two slow ramps of the column, up and
-* then down, take the PGA's output to its lower and upper limits.
+* offset and drift at the hold bank. Two slow ramps of the column between
+* 0.5 V and vdda - 0.2 V, up and then down, take the PGA's output to its
+* lower and upper limits at any gain down to 1.
 .param tclk  = 100n
 .param trow  = {400*tclk}
 .param q0 = 0     q1 = 0  q2 = 0  q3 = 0
@@ -30,6 +31,8 @@
 .param tlow   = 26u
 .param thigh  = 38u
 .param ramp   = 7u
+.param bottom = 0.5
+.param top    = {vdd-0.2}
 .param edge   = 2n
 .csparam tzero = {tzero}
 .csparam tstep = {tstep}
@@ -45,9 +48,9 @@ vcol    col_s   0       pwl(0 0 {tramp} {level}
 + {tstep+1.1u}  {level}         {tstep+1.15u}     {level+kick}
 + {tstep+3u}    {level+kick}    {tstep+3.3u}      {level-dstep}
 + {tstep+10.5u} {level-dstep}   {tstep+11u}       {level}
-+ {tlow+0.5u}   {level}         {tlow+0.5u+ramp}  {level+1.2}
-+ {tlow+9.5u}   {level+1.2}     {tlow+10u}        {level}
-+ {thigh+0.5u}  {level}         {thigh+0.5u+ramp} {level-1.0})
++ {tstep+11.5u} {level}         {tstep+11.8u}     {bottom}
++ {tlow+0.5u}   {bottom}        {tlow+0.5u+ramp}  {top}
++ {thigh+0.5u}  {top}           {thigh+0.5u+ramp} {bottom})
 rcol    col_s   col     1k
 
 * PGA reset open for 10.2 us from each release

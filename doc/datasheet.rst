@@ -238,25 +238,52 @@ the range. Its equations are those of the circuit:
 - The high range adds a seeded Gaussian term of the measured noise at the
   transfer.
 
-The model bench (``benches/model.py``) runs one short transistor row
-sequence on the extracted core at each corner: two dark rows, a priming
-row, a row in which a known 100 e- is put on fd once with the loop open and
-once in unity gain, a dark row and a 200 e- row. C_FD of each range is
-that test charge over its fd step, and the charge that the transfer gate
-moves is C_FD times the transfer's fd step. A is the secant over the
-column's span for 200 e-, and tau comes from the column's settling after
-the transfer. The held core's .noise gives the noise. The model then runs
-in Icarus under the row sequencer with those figures, and its high-range
-output for the 200 e- row is compared with the transistors' hold bank.
-The following table gives the figures of each corner in the same CI run.
+Every parameter comes from a block run on the extracted core at the same
+corner, and none of them from the row that the model is compared with. The
+model bench (``benches/model.py``) runs the following decks in turn.
+
+================================  ==============================================
+Deck                              Parameters
+================================  ==============================================
+``benches/model_transfer.sp``     charge on fd in a dark row and in the 200 e-
+                                  row, with the compared rows' packets (dark,
+                                  priming packet, two dark rows, 200 e-) and the
+                                  feedback switch held closed, counted by a test
+                                  charge on fd in the same run
+``benches/model_block.sp``        C_FD of each range from test charges on fd
+                                  with the photodiode empty; A as the column's
+                                  step over fd's step for a test charge of the
+                                  size that the transfer run counted, put on fd
+                                  as the transfer gate falls; tau from the
+                                  column settling after it; the column's clips,
+                                  levels and the follower's gain
+``benches/model_pga.sp``          the PGA's closed-loop gain, offset and drift
+                                  at the hold bank, from a bench column with
+                                  the pixel unselected, and its output limits
+                                  from slow column ramps
+``benches/noise_core.sp``         high-range noise from .noise of the core held
+                                  at the test-charge row's levels
+``benches/model_row.sp``          the compared rows, which feed nothing into
+                                  the model
+================================  ==============================================
+
+The model then runs in Icarus under the row sequencer with those figures,
+and its high-range output for the 200 e- row is compared with the
+transistors' hold bank. The bench prints beside it the charge that landed
+on fd in the compared row (moved_e, its fd step times the open-loop C_FD)
+and the charge that the model put there (model_moved_e). The following
+table gives the figures of each corner (signoff sim signoff/channel.toml
+model --corner CORNER, one corner at a time, extracted core).
 
 .. include:: model_table.rst
 
-The model agrees within 0.34 % at every corner against the 3 % limit (CI
-run, extracted core). The
-bench photodiode puts only 0.51 to 0.65 of a 200 e- packet on fd after
-dark rows (section 11), which the model takes as it is. The PGA's gain is the
-design's C1/C2, so a slip in those capacitors shows as a disagreement.
+MODEL_RESULT
+
+The PGA's gain in the model is the gain of the PGA run, so a slip in C1 or
+C2 no longer shows as a disagreement. It is held instead by its own row
+(pga_gain, 1.96 to 2.04), and the pixel OTA's open-loop gain by the
+architecture's budget (pixel_open_loop_gain, 20 to 40, and
+pixel_gain_per_cfd, at most 14 per fF).
 
 9. Row sequencer
 ================

@@ -10,9 +10,12 @@ falling while the column settles (fd probe of the 200 e- row, typical,
 extracted core). No capacitor between fd and the column is extracted, so
 the path runs through the pixel's devices. That positive feedback of A
 times 1.1 % slows the step by about 1.4, and the ratio of column to fd in
-an AC analysis divides it out. The bench now
-takes tau from the column of the 200 e- row at 16, 17 and 18 us, as an
-exponential through three equally spaced samples: 0.86 us at typical and
-1.03 us at slow_hot (model bench, extracted core). The secant gain and
-C_FD as charge over step are read after the column has settled, so they
-hold the same feedback.
+an AC analysis divides it out. The bench then took tau from the column of
+the compared 200 e- row at 16, 17 and 18 us, which tied the model to the
+row that it was compared with. It now takes tau from the same three
+instants of the test-charge row of ``benches/model_block.sp``, where a
+charge of the packet's size lands on fd just after the transfer gate
+falls, so the column settles from the same clip: 0.86 us at typical and
+1.02 us at slow_hot (signoff sim of the model bench at each corner,
+extracted core). The secant gain and C_FD as charge over step are read
+after the column has settled, so they hold the same feedback.

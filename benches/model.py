@@ -32,7 +32,7 @@ SIGNAL_ROW  = 4
 PACKET_E    = 200
 
 UNITY_TEST_E = 100
-CLIP_TEST_E  = 3000
+LARGE_TEST_E = 10000
 LINEAR_PCT   = 1.0
 
 # The line through the start of each PGA ramp is fitted over this column
@@ -81,18 +81,21 @@ def settling_tau_us(first, second, third, spacing_us):
     return spacing_us / math.log(earlier / later)
 
 
-def block_parameters(text, open_e, unity_e=UNITY_TEST_E):
+def block_parameters(text, open_e, unity_e=UNITY_TEST_E, large_e=LARGE_TEST_E):
     """Pixel parameters from the test-charge rows: row 0 carries open_e
-    electrons in the open loop and unity_e in unity gain, row 1 a charge
-    that takes the column to its lower clip."""
+    electrons in the open loop and unity_e in unity gain, row 1 large_e
+    electrons, which take the open-loop column to its lower clip and give
+    the unity range's output near its full scale."""
     names = ["fd_released_v", "unity_offset_v", "held_col_v",
              "unity_fd_step_v", "unity_col_step_v",
              "settle_16us_v", "settle_17us_v", "settle_18us_v",
              "row_hr_0", "row_hs_0", "row_fdt_0", "row_col_0", "row_colafter_0",
-             "row_colmax_0", "row_fdkick_0", "row_colmin_1"]
+             "row_colmax_0", "row_fdkick_0", "row_colmin_1", "row_lr_1", "row_ls_1"]
     f = measure.read_figures(text, names)
-    if open_e <= 0 or unity_e <= 0:
+    if open_e <= 0 or unity_e <= 0 or large_e <= 0:
         raise measure.MeasureError("test charges must be positive")
+    if f["row_lr_1"] <= f["row_ls_1"]:
+        raise measure.MeasureError("the large test charge gave no unity output")
     if f["row_fdt_0"] <= 0 or f["unity_fd_step_v"] <= 0:
         raise measure.MeasureError("a test charge did not lower fd")
 
@@ -119,7 +122,9 @@ def block_parameters(text, open_e, unity_e=UNITY_TEST_E):
         "TAU_HIGH_US":    tau_us,
         "TAU_UNITY_US":   tau_us / (1 + gain),
     }, {"held_col_v": f["held_col_v"],
-        "hold_gain": (f["row_hs_0"] - f["row_hr_0"]) / open_step}
+        "hold_gain": (f["row_hs_0"] - f["row_hr_0"]) / open_step,
+        "unity_reference_v": f["row_lr_1"],
+        "unity_per_e": (f["row_lr_1"] - f["row_ls_1"]) / large_e}
 
 
 # ----------------------------------------------------------------------------
@@ -186,8 +191,8 @@ def pga_parameters(text, waveform_path):
         raise measure.MeasureError(f"PGA gain of {gain:.4g}")
 
     times, values = measure.read_waveforms(waveform_path, ["pout", "col"])
-    low_swing, low = ramp_limit(*ramp_window(times, values, f["ramp_low_start_s"],
-                                             f["ramp_low_end_s"]))
+    _, low = ramp_limit(*ramp_window(times, values, f["ramp_low_start_s"],
+                                     f["ramp_low_end_s"]))
     _, high = ramp_limit(*ramp_window(times, values, f["ramp_high_start_s"],
                                       f["ramp_high_end_s"]))
     if not low < f["pga_hr_zero"] < high:
@@ -198,7 +203,7 @@ def pga_parameters(text, waveform_path):
         "PGA_DRIFT_V_US": zero / 9.0,
         "PGA_LOW_V":      low,
         "PGA_HIGH_V":     high,
-    }, low_swing
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -242,13 +247,14 @@ def compared(text, cfd_high_ff, dark_row=DARK_ROW, signal_row=SIGNAL_ROW):
     return high[dark_row], high[signal_row], moved
 
 
-def unity_full_scale(low_swing, params):
-    """Electrons on fd whose unity-gain step takes ls down to the PGA's
-    lower limit."""
-    if params["FOLLOWER_GAIN"] <= 0 or low_swing <= 0:
-        raise measure.MeasureError("no unity-range swing")
-    fd_step = low_swing / params["FOLLOWER_GAIN"]
-    return fd_step * params["CFD_UNITY_FF"] * 1e-15 / measure.ELECTRON_CHARGE
+def unity_full_scale(held, pga_low_v):
+    """Electrons on fd at which ls reaches the PGA's lower limit, on the
+    secant of the unity range's output through the large test charge."""
+    if held["unity_per_e"] <= 0:
+        raise measure.MeasureError("no unity-range output")
+    if held["unity_reference_v"] <= pga_low_v:
+        raise measure.MeasureError("the unity reference lies below the PGA's lower limit")
+    return (held["unity_reference_v"] - pga_low_v) / held["unity_per_e"]
 
 
 def open_loop_gain_ratio(params):
@@ -382,10 +388,10 @@ def main():
     open_e = round(transfer["moved_e"])
     block_log = simulate("model_block", f".param qopen = {open_e}\n"
                                         f".param qunity = {UNITY_TEST_E}\n"
-                                        f".param qclip = {CLIP_TEST_E}\n")
+                                        f".param qlarge = {LARGE_TEST_E}\n")
     params, held = block_parameters(block_log, open_e)
     pga_log = simulate("model_pga")
-    pga, low_swing = pga_parameters(pga_log, os.path.join(folder, "model_pga.txt"))
+    pga = pga_parameters(pga_log, os.path.join(folder, "model_pga.txt"))
     params.update(pga)
 
     # high-range noise of the core held at the test row's levels
@@ -403,7 +409,7 @@ def main():
     dark_high, transistors, moved = compared(simulate("model_row"), params["CFD_HIGH_FF"])
     rows = run_model(root, folder, params, ROWS, "model_rows")
     model_high = high(rows[SIGNAL_ROW])
-    unity_fs = unity_full_scale(low_swing, params)
+    unity_fs = unity_full_scale(held, params["PGA_LOW_V"])
 
     figures = {
         "high_error_pct":     100 * abs(model_high - transistors) / transistors,

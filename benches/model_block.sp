@@ -5,8 +5,9 @@
 * Two rows with the bench photodiode empty, so each transfer moves nothing.
 * Row 0 puts qopen electrons on fd just after its transfer gate falls, as a
 * packet of that size would land, and qunity electrons at 22 us in unity
-* gain. Row 1 puts qclip electrons on fd at the same instant to find the
-* column's lower clip. benches/model.py sets the three charges.
+* gain. Row 1 puts qlarge electrons on fd at the same instant, which takes
+* the open-loop column to its lower clip and, when fd is reset at 27 us, ls
+* near the PGA's lower limit. benches/model.py sets the three charges.
 .param tclk  = 100n
 .param trow  = {400*tclk}
 .param q0 = 0     q1 = 0  q2 = 0  q3 = 0
@@ -18,11 +19,11 @@
 .param ttest  = 100n
 .param topen  = {tstart+140*tclk+50n}
 .param tunity = {tstart+220*tclk}
-.param tclip  = {topen+trow}
+.param tlarge = {topen+trow}
 itest xcore.xpix.fd 0 pwl(0 0
 + {topen}  0 {topen+5n}  {qopen*qe/ttest}  {topen+ttest}  {qopen*qe/ttest}  {topen+ttest+5n}  0
 + {tunity} 0 {tunity+5n} {qunity*qe/ttest} {tunity+ttest} {qunity*qe/ttest} {tunity+ttest+5n} 0
-+ {tclip}  0 {tclip+5n}  {qclip*qe/ttest}  {tclip+ttest}  {qclip*qe/ttest}  {tclip+ttest+5n}  0)
++ {tlarge} 0 {tlarge+5n} {qlarge*qe/ttest} {tlarge+ttest} {qlarge*qe/ttest} {tlarge+ttest+5n} 0)
 
 .save v(xcore.xpix.inn)
 

@@ -58,11 +58,17 @@ vprst0  prst_a  0       {vdd}
 vprst1  prst_s  prst_a  pulse(0 {-vdd} {tzero} {edge} {edge} {10.2u-edge} 12u)
 vprstb  prstb_s 0       pulse(0 {vdd} {tzero} {edge} {edge} {10.2u-edge} 12u)
 
-* hr held 1 us after each release, hs 10 us after
-vhrg    hrg_s   0       pulse(0 {vdd} {tzero+0.2u} {edge} {edge} {0.8u-edge} 12u)
-vhrgb   hrgb_s  0       pulse({vdd} 0 {tzero+0.2u} {edge} {edge} {0.8u-edge} 12u)
-vhsg    hsg_s   0       pulse(0 {vdd} {tzero+8u} {edge} {edge} {2u-edge} 12u)
-vhsgb   hsgb_s  0       pulse({vdd} 0 {tzero+8u} {edge} {edge} {2u-edge} 12u)
+* hr held 1 us after each release, hs 10 us after, in the two stepped
+* cycles only, so that no hold capacitor joins or leaves the output during
+* a ramp
+vhrg    hrg_s   0       pwl(0 0 {tzero+0.2u} 0 {tzero+0.2u+edge} {vdd} {tzero+1u-edge} {vdd} {tzero+1u} 0
++                           {tstep+0.2u} 0 {tstep+0.2u+edge} {vdd} {tstep+1u-edge} {vdd} {tstep+1u} 0)
+vhrgb   hrgb_s  0       pwl(0 {vdd} {tzero+0.2u} {vdd} {tzero+0.2u+edge} 0 {tzero+1u-edge} 0 {tzero+1u} {vdd}
++                           {tstep+0.2u} {vdd} {tstep+0.2u+edge} 0 {tstep+1u-edge} 0 {tstep+1u} {vdd})
+vhsg    hsg_s   0       pwl(0 0 {tzero+8u} 0 {tzero+8u+edge} {vdd} {tzero+10u-edge} {vdd} {tzero+10u} 0
++                           {tstep+8u} 0 {tstep+8u+edge} {vdd} {tstep+10u-edge} {vdd} {tstep+10u} 0)
+vhsgb   hsgb_s  0       pwl(0 {vdd} {tzero+8u} {vdd} {tzero+8u+edge} 0 {tzero+10u-edge} 0 {tzero+10u} {vdd}
++                           {tstep+8u} {vdd} {tstep+8u+edge} 0 {tstep+10u-edge} 0 {tstep+10u} {vdd})
 
 * idle pixel: unselected, reset on, feedback closed, auto-zero open
 vsel    sel     0       0

@@ -78,6 +78,8 @@ def test_block_parameters_known_answer():
     assert params["COL_OPEN_V"] == pytest.approx(2.45)
     assert params["KICK_MV"] == pytest.approx(95.0)
     assert held["hold_gain"] == pytest.approx(0.5 / 0.008, rel=1e-9)
+    assert held["unity_per_e"] == pytest.approx(1.4 / 10000, rel=1e-9)
+    assert held["unity_reference_v"] == pytest.approx(1.717)
 
 
 def test_block_parameters_scale_with_test_charge():
@@ -95,6 +97,12 @@ def test_block_parameters_missing_figure_fails():
 
 def test_block_parameters_test_charge_sign_fails():
     text = read("block.log").replace("row_fdt_0 = 0.0080", "row_fdt_0 = -0.0080")
+    with pytest.raises(measure.MeasureError):
+        model.block_parameters(text, 125)
+
+
+def test_block_parameters_no_unity_output_fails():
+    text = read("block.log").replace("row_ls_1 = 0.3170", "row_ls_1 = 1.8170")
     with pytest.raises(measure.MeasureError):
         model.block_parameters(text, 125)
 
@@ -166,13 +174,12 @@ def test_ramp_limit_short_fails():
 
 
 def test_pga_parameters_known_answer():
-    params, swing = model.pga_parameters(read("pga.log"), case("pga_ramp.txt"))
+    params = model.pga_parameters(read("pga.log"), case("pga_ramp.txt"))
     assert params["PGA_GAIN"] == pytest.approx(2.0, rel=1e-9)
     assert params["PGA_OFFSET_V"] == pytest.approx(0.017, abs=1e-12)
     assert params["PGA_DRIFT_V_US"] == pytest.approx(0.0009 / 9, rel=1e-6)
     assert params["PGA_LOW_V"] == pytest.approx(0.3, abs=2e-3)
     assert params["PGA_HIGH_V"] == pytest.approx(3.1, abs=2e-3)
-    assert swing == pytest.approx(1.417 / 2 / 0.99, rel=5e-3)
 
 
 def test_pga_parameters_rising_step_fails():
@@ -234,13 +241,19 @@ def test_compared_negative_output_fails():
 
 
 def test_unity_full_scale_known_answer():
-    params = {"FOLLOWER_GAIN": 0.96, "CFD_UNITY_FF": 1.6}
-    assert model.unity_full_scale(0.72, params) == pytest.approx(0.75 * 1.6e-15 / Q, rel=1e-9)
+    held = {"unity_reference_v": 1.717, "unity_per_e": 1.4e-4}
+    assert model.unity_full_scale(held, 0.1) == pytest.approx(1.617 / 1.4e-4, rel=1e-9)
+    assert model.unity_full_scale(held, 0.3) < model.unity_full_scale(held, 0.1)
 
 
-def test_unity_full_scale_without_swing_fails():
+def test_unity_full_scale_without_output_fails():
     with pytest.raises(measure.MeasureError):
-        model.unity_full_scale(0.0, {"FOLLOWER_GAIN": 0.96, "CFD_UNITY_FF": 1.6})
+        model.unity_full_scale({"unity_reference_v": 1.717, "unity_per_e": 0.0}, 0.1)
+
+
+def test_unity_full_scale_floor_above_reference_fails():
+    with pytest.raises(measure.MeasureError):
+        model.unity_full_scale({"unity_reference_v": 1.717, "unity_per_e": 1.4e-4}, 1.8)
 
 
 def test_gain_per_cfd():

@@ -16,8 +16,8 @@ A SystemVerilog row sequencer drives every switch through kit standard
 cells and level shifters from 1.2 V logic.
 
 The main figures are a gain ratio of 18.9 to 27.4 between the ranges, a
-high-range noise of 1.6 to 2.5 e- rms, a unity full scale of 9,100 to
-9,300 e- at fd and a dynamic range of 71 to 75 dB, at 187 uW per column.
+high-range noise of 1.6 to 2.5 e- rms, a unity full scale of 11,100 to
+11,400 e- at fd and a dynamic range of 73 to 77 dB, at 187 uW per column.
 Section 5 gives every figure with its corner, limit and source.
 
 2. Block diagram
@@ -134,12 +134,14 @@ its junctions alone.
 ----------
 
 In the high range the held output is 2 A q N / C_FD for N electrons on fd,
-where C_FD is the open-loop capacitance of fd (2.28 to 2.48 fF, model
-bench, CI run, extracted core). The high range's full scale is the PGA's
-span above vcm divided by that gain, 361 e- at typical (model, make curves). In the unity range the output is 2 q N / C_FD(unity),
-with C_FD(unity) 2.03 to 2.10 fF, up to 9,100 to 9,300 e-, where ls reaches
-the PGA's lower limit of 0.3 V (model bench, CI run). A reader takes the high range up to its full
-scale and the unity range above it.
+where C_FD is the open-loop capacitance of fd (2.33 to 2.53 fF from a test
+charge on fd, model bench at each corner, extracted core). The high
+range's full scale is the PGA's span above vcm divided by that gain,
+406 e- at typical (model, make curves). In the unity range the output is
+2 q N / C_FD(unity), with C_FD(unity) 2.13 to 2.20 fF, up to 11,100 to
+11,400 e- at fd, where ls reaches the PGA's lower limit (model bench at
+each corner, extracted core, section 7). A reader takes the high range up
+to its full scale and the unity range above it.
 
 The unity range samples its signal before its reset, so the kT/C noise of
 the two resets is not correlated and stays in lr - ls. It is
@@ -209,16 +211,24 @@ of each range.
 
 The second shows the SNR of each range against signal, from 128 model rows
 a level with the packet's shot noise and the model's seeded noise. The high
-range follows the shot-noise limit up to its full scale of 361 e-, where
+range follows the shot-noise limit up to its full scale of 406 e-, where
 the reader changes to the unity range. There the unity range reads about
 20 dB against about 25 dB in the high range, because it carries its reset
 kT/C noise (doc/curves.txt holds the figures).
 
 .. image:: snr.png
 
-The dynamic range is the unity full scale over the high-range noise. The
-model bench (CI run) gives 73.3 dB at typical and 71.2 dB at slow_hot, so the 72 dB
-stretch row is met at three of the five corners.
+The dynamic range is the unity full scale over the high-range noise from
+.noise. The PGA's lower limit is the output at which it falls 1 % short of
+its straight line while the bench drives its column up slowly with the
+pixel unselected (0.08 to 0.15 V). The unity full scale is the charge on
+fd at which ls reaches that limit, on the secant of the unity output
+through a transistor row that carries 10,000 e- on fd. The model bench
+gives 11,100 to 11,400 e- and 73.1 to 77.1 dB (73.1 dB at slow_hot, where
+the noise is highest), so the 72 dB stretch row is met at every corner
+(signoff sim signoff/channel.toml model --corner CORNER, each corner,
+extracted core). The bench photodiode's full well (near 8,000 e-, not yet
+tuned) is not part of this figure.
 
 8. Channel model
 ================
@@ -233,8 +243,9 @@ the range. Its equations are those of the circuit:
   the loop open, or as fd plus the follower's offset in unity gain, within
   its clip, with first-order settling of tau.
 - The PGA holds vcm plus its offset in reset and otherwise multiplies the
-  column's change by -C1/C2. Each hold node tracks the PGA while its
-  control is high.
+  column's change by minus its measured closed-loop gain, with its measured
+  drift, within its measured output limits. Each hold node tracks the PGA
+  while its control is high.
 - The high range adds a seeded Gaussian term of the measured noise at the
   transfer.
 
@@ -277,7 +288,15 @@ model --corner CORNER, one corner at a time, extracted core).
 
 .. include:: model_table.rst
 
-MODEL_RESULT
+The model reads 1.6 to 2.9 % below the transistors against the 3 % limit
+(2.9 % at slow_cold). The cause is the charge on fd. The unity-gain
+transfer run counts 1.6 to 3.9 e- fewer than the compared open-loop row
+puts on fd (127.5 against 130.7 e- at typical, where a dark row carries
+1.5 e- of the difference, ``doc/notes/model_unity_transfer.rst``). Scaled
+to the compared row's own charge, the model's output lies within 0.6 % of
+the transistors' at every corner. The bench photodiode puts 0.52 to 0.64 of a 200 e-
+packet on fd after the priming row and two dark rows, which the model
+takes from the transfer run as it is.
 
 The PGA's gain in the model is the gain of the PGA run, so a slip in C1 or
 C2 no longer shows as a disagreement. It is held instead by its own row
@@ -335,6 +354,6 @@ figures from the CI run (extracted pixel or core):
 - fd leaks 25.8 fA at fast_hot against 10 fA, set by the three 0.3 um
   junctions on fd. The noise row holds with it.
 
-The stretch rows are printed and not met at every corner: noise of 1.5 e-
-(best 1.59 e- at fast_cold) and a dynamic range of 72 dB (71.2 dB at
-slow_hot).
+The noise stretch row of 1.5 e- is printed and not met (best 1.59 e- at
+fast_cold). The dynamic range's stretch row of 72 dB is met at every corner
+(73.1 dB at slow_hot, model bench).

@@ -2,13 +2,8 @@
 # ============================================================================
 # model.py   channel model against the transistors at one corner
 # ============================================================================
-"""Every model parameter comes from a block run at the corner: test charges
-on fd with the bench photodiode empty (C_FD of each range, the column's
-secant gain, settling and levels), a unity-gain transfer run with the
-compared rows' history (the charge that lands on fd), the PGA and hold bank
-driven from a bench column (gain, offset, drift and output limits), and the
-held core's .noise. The model then runs in Icarus, and its high-range output
-for 200 e- is set against a transistor row that feeds nothing into it."""
+"""The model's parameters come from block runs at the corner, and the
+transistor row that it is compared with feeds nothing into it."""
 
 import math
 import os

@@ -12,3 +12,9 @@ skips drawing the unit and keeps its plate wiring, as a slip in the script
 would. LVS then matches on the patched copy, and the model bench reads
 99.1 % against the 3 % limit (model bench, typical, patched copy,
 extracted core). CI plants it and finds it caught.
+
+The model now takes the PGA's gain from a run of the PGA and hold bank
+alone, so the model agrees with the patched transistors (2.8 % at
+typical) and the fault is caught by the pga_gain row instead: 1.004
+against 1.96 to 2.04 (model bench at typical on a patched copy, extracted
+core).

@@ -2,10 +2,11 @@
 * channel.sp   dark row and saturating packet through the whole channel
 * ============================================================================
 
-* rows: dark, priming packet, five times the high range's full scale. The
-* dark row comes first, while the bench photodiode is still empty from
-* power-up and before any packet leaves the lag that it shows after a lit
-* row. The priming packet fills the empty photodiode down into its well.
+* rows: dark, lit, five times the high range's full scale. The dark row is
+* read first, at power-up and before any packet, so it carries none of the
+* lag that a lit row leaves and its dark check cannot fail on that lag. The
+* dark level after lit rows is judged by the dark_after_lit bench, which
+* reads the sixth dark row after a lit row at every corner.
 .param tclk = 100n
 .param trow = {400*tclk}
 .param q0 = 0  q1 = 6000  q2 = 1250  q3 = 0

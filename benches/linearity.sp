@@ -2,7 +2,7 @@
 * linearity.sp   unity output against the probed fd step
 * ============================================================================
 
-* rows: flush, then packets rising to the unity range's full scale
+* rows: lit, dark, then packets rising to the unity range's full scale
 .param tclk = 100n
 .param trow = {400*tclk}
 .param q0 = 6000  q1 = 0      q2 = 1650   q3 = 3300

@@ -293,31 +293,126 @@ def overload_figures(text, overload_row=2, dark_row=3):
             "overload_high_v": rows[overload_row]["high"]}
 
 
-def ratio_figures(text, vdda, dark_row=1, signal_row=5, packet_e=200):
+def test_capacitance(text, ranges=("open",)):
+    """fd capacitance of each range as a known test charge over the fd
+    step that it made, in farads."""
+    names = ["test_charge_e"] + [f"test_step_{kind}_v" for kind in ranges]
+    f = read_figures(text, names)
+    if f["test_charge_e"] <= 0:
+        raise MeasureError("the test charge is not positive")
+    capacitance = {}
+    for kind in ranges:
+        step = f[f"test_step_{kind}_v"]
+        if step <= 0:
+            raise MeasureError(f"the test charge moved fd by {step:.4g} V in the {kind} loop")
+        capacitance[kind] = f["test_charge_e"] * ELECTRON_CHARGE / step
+    return capacitance
+
+
+def ratio_figures(text, vdda, dark_row=2, signal_row=5, packet_e=200):
     """Gain ratio and the levels that bound it: the column at the end of
     the high reset, the room from the packet's high sample up to the PGA's
-    output clip at vdda - 0.2 V, and the fd capacitance of each range as
-    the nominal packet over its dark-subtracted fd step."""
+    output clip at vdda - 0.2 V, the fd capacitance of each range from the
+    test charges, and the charge of the packet that landed on fd, dark row
+    subtracted."""
     rows = row_figures(text, "row", [dark_row, signal_row])
     dark, signal = rows[dark_row], rows[signal_row]
+    capacitance = test_capacitance(text, ("open", "unity"))
     column = min(dark["column"], signal["column"])
     headroom = vdda - 0.4 - max(dark["column"], signal["column"])
-    steps = {kind: signal[kind] - dark[kind] for kind in ("transfer", "reset")}
-    charge = packet_e * ELECTRON_CHARGE
-    for kind, step in steps.items():
-        # a packet that stayed in the photodiode leaves a ratio of two noises
-        if step < charge / 5e-15:
-            raise MeasureError(f"the packet moved fd by {step:.4g} V in the {kind} "
-                               "probe, less than on 5 fF")
+    step = signal["transfer"] - dark["transfer"]
+    # a packet that stayed in the photodiode leaves a ratio of two noises
+    if step < packet_e * ELECTRON_CHARGE / 5e-15:
+        raise MeasureError(f"the packet moved fd by {step:.4g} V, less than on 5 fF")
     return {"gain_ratio": gain_ratio(dark["high"], signal["high"],
                                      dark["unity"], signal["unity"]),
             "high_packet_mv": 1000 * (signal["high"] - dark["high"]),
             "unity_packet_mv": 1000 * (signal["unity"] - dark["unity"]),
             "high_clip_margin_v": vdda - 0.2 - signal["samples"]["hs"],
-            "fd_cap_high_ff": 1e15 * charge / steps["transfer"],
-            "fd_cap_unity_ff": 1e15 * charge / steps["reset"],
+            "moved_e": step * capacitance["open"] / ELECTRON_CHARGE,
+            "dark_moved_e": dark["transfer"] * capacitance["open"] / ELECTRON_CHARGE,
+            "fd_cap_high_ff": 1e15 * capacitance["open"],
+            "fd_cap_unity_ff": 1e15 * capacitance["unity"],
             "col_reset_v": column,
             "col_headroom_v": headroom}
+
+
+def straight_line(xs, ys):
+    """Least-squares slope and offset of y = offset + slope x."""
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx == 0:
+        raise MeasureError("all abscissae are equal")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    return slope, mean_y - slope * mean_x
+
+
+def lag_fit(moved):
+    """Least-squares fit of moved[k - 1] = pedestal + slope ln((k + 1) / k)
+    over the k-th dark rows after a lit row, the law of a free capacitance
+    C on pd drained by the transfer gate's subthreshold current, with slope
+    C nVT. Returns the slope and the pedestal in the unit of moved."""
+    if len(moved) < 3:
+        raise MeasureError("a lag fit needs three dark rows or more")
+    return straight_line([math.log((k + 1) / k) for k in range(1, len(moved) + 1)], moved)
+
+
+def level_slope(levels):
+    """Slope nVT of levels[k] = start + nVT ln(k + 1), pd at the end of the
+    transfer pulse in a lit row (k = 0) and the k dark rows after it."""
+    if len(levels) < 3:
+        raise MeasureError("a level fit needs three rows or more")
+    slope, _ = straight_line([math.log(k + 1) for k in range(len(levels))], levels)
+    if slope <= 0:
+        raise MeasureError(f"pd falls by {-slope:.4g} V per e-fold of drain time")
+    return slope
+
+
+def dark_after_lit_figures(text, lag_rows=(1, 9), share_rows=((1, 2), (3, 7)),
+                           lit_row=8, settled_rows=range(9, 15), packet_e=200):
+    """Charges on fd after lit rows, each the open-loop C_FD from the test
+    charge times the row's fd step: the lag (first dark row after a lit
+    row, the larger of the listed rows), the dark level (the last of the
+    settled rows, with the channel bench's dark checks), and the share of a
+    200 e- packet after one and after three dark rows, with the dark level
+    subtracted as the range outputs subtract a dark row. The free
+    capacitance on pd is the lag fit's slope over the slope of pd's level
+    at the end of each transfer pulse, from the lit row on."""
+    settled_rows = list(settled_rows)
+    rows = row_figures(text, "row", sorted(set(lag_rows) | set(settled_rows)
+                                           | {row for _, row in share_rows}))
+    capacitance = test_capacitance(text)["open"]
+
+    def electrons(row):
+        return rows[row]["transfer"] * capacitance / ELECTRON_CHARGE
+
+    lags = [electrons(row) for row in lag_rows]
+    dark = rows[settled_rows[-1]]
+    dark_e = electrons(settled_rows[-1])
+    slope, pedestal = lag_fit([electrons(row) for row in settled_rows])
+    figures = {"lag_e": max(lags, key=abs),
+               "dark_e": dark_e,
+               "dark_high_mv": 1000 * dark["high"],
+               "dark_unity_mv": 1000 * dark["unity"],
+               "dark_errors": dark_errors(dark["high"], dark["unity"])}
+    worst = None
+    for count, row in share_rows:
+        moved = electrons(row)
+        share = 100 * (moved - dark_e) / packet_e
+        figures[f"moved_{count}_e"] = moved
+        figures[f"share_{count}_pct"] = share
+        worst = abs(share - 100) if worst is None else max(worst, abs(share - 100))
+    figures["share_error_pct"] = worst
+    levels = read_figures(text, [f"row_pdon_{row}" for row in [lit_row] + settled_rows])
+    drain = level_slope([levels[f"row_pdon_{row}"] for row in [lit_row] + settled_rows])
+    figures["lag_slope_e"] = slope
+    figures["pedestal_e"] = pedestal
+    figures["pd_slope_mv"] = 1000 * drain
+    figures["free_cap_ff"] = 1e15 * slope * ELECTRON_CHARGE / drain
+    figures["fd_cap_ff"] = 1e15 * capacitance
+    return figures
 
 
 def linearity_figures(text, rows):
@@ -405,7 +500,7 @@ def noise_figures(text, spectrum_path, dark_row=1, signal_row=5):
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py channel|ratio|overload|"
+        raise MeasureError("usage: measure.py channel|ratio|overload|dark_after_lit|"
                            "mismatch|linearity ROWS|settling")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as log:
@@ -415,6 +510,8 @@ def main(argv):
         figures = channel_figures(text)
     elif bench == "overload":
         figures = overload_figures(text)
+    elif bench == "dark_after_lit":
+        figures = dark_after_lit_figures(text)
     elif bench == "ratio":
         figures = ratio_figures(text, float(os.environ["SIGNOFF_VDD"]))
     elif bench == "mismatch":

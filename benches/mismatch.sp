@@ -2,7 +2,9 @@
 * mismatch.sp   high-range dark output and gain, one sample a run
 * ============================================================================
 
-* rows: dark, dark, priming packet, two empty rows, 200 e-, as in the ratio bench
+* rows: dark, dark, lit, dark, dark, 200 e-. The dark row 1 is read at
+* power-up, before any packet, so it holds the offsets alone. The gain is
+* the packet's output over its own fd step, which no earlier row moves.
 .param tclk = 100n
 .param trow = {400*tclk}
 .param q0 = 0     q1 = 0  q2 = 6000  q3 = 0

@@ -2,7 +2,7 @@
 * settling.sp   held samples against their own exponential tails
 * ============================================================================
 
-* rows: flush, high range near full scale, unity range near full scale
+* rows: lit, high range near full scale, unity range near full scale
 .param tclk = 100n
 .param trow = {400*tclk}
 .param q0 = 6000  q1 = 150  q2 = 6000  q3 = 0

@@ -3,7 +3,8 @@
 * ============================================================================
 
 * Each bench sets tclk, trow and the packets q0 to q7 (electrons, one a
-* row) before this file is included.
+* row) before this file is included. Packets q8 to q15 are 0 unless a bench
+* sets them after the include, because the last .param of a name wins.
 
 .include $ROOT/benches/photodiode.inc
 
@@ -14,6 +15,8 @@
 .param vpin   = 1.0
 .param vtg    = 2.1
 .param tramp  = 100n
+.param q8 = 0   q9 = 0   q10 = 0  q11 = 0
+.param q12 = 0  q13 = 0  q14 = 0  q15 = 0
 
 * supplies and references
 * Every source ramps up from zero, so the operating point is the trivial one
@@ -64,7 +67,23 @@ ipd pd 0 pwl(
 + {tstart+6*trow+texp0} 0 {tstart+6*trow+texp0+5n} {q6*qe/(texp1-texp0)}
 + {tstart+6*trow+texp1} {q6*qe/(texp1-texp0)} {tstart+6*trow+texp1+5n} 0
 + {tstart+7*trow+texp0} 0 {tstart+7*trow+texp0+5n} {q7*qe/(texp1-texp0)}
-+ {tstart+7*trow+texp1} {q7*qe/(texp1-texp0)} {tstart+7*trow+texp1+5n} 0 )
++ {tstart+7*trow+texp1} {q7*qe/(texp1-texp0)} {tstart+7*trow+texp1+5n} 0
++ {tstart+8*trow+texp0} 0 {tstart+8*trow+texp0+5n} {q8*qe/(texp1-texp0)}
++ {tstart+8*trow+texp1} {q8*qe/(texp1-texp0)} {tstart+8*trow+texp1+5n} 0
++ {tstart+9*trow+texp0} 0 {tstart+9*trow+texp0+5n} {q9*qe/(texp1-texp0)}
++ {tstart+9*trow+texp1} {q9*qe/(texp1-texp0)} {tstart+9*trow+texp1+5n} 0
++ {tstart+10*trow+texp0} 0 {tstart+10*trow+texp0+5n} {q10*qe/(texp1-texp0)}
++ {tstart+10*trow+texp1} {q10*qe/(texp1-texp0)} {tstart+10*trow+texp1+5n} 0
++ {tstart+11*trow+texp0} 0 {tstart+11*trow+texp0+5n} {q11*qe/(texp1-texp0)}
++ {tstart+11*trow+texp1} {q11*qe/(texp1-texp0)} {tstart+11*trow+texp1+5n} 0
++ {tstart+12*trow+texp0} 0 {tstart+12*trow+texp0+5n} {q12*qe/(texp1-texp0)}
++ {tstart+12*trow+texp1} {q12*qe/(texp1-texp0)} {tstart+12*trow+texp1+5n} 0
++ {tstart+13*trow+texp0} 0 {tstart+13*trow+texp0+5n} {q13*qe/(texp1-texp0)}
++ {tstart+13*trow+texp1} {q13*qe/(texp1-texp0)} {tstart+13*trow+texp1+5n} 0
++ {tstart+14*trow+texp0} 0 {tstart+14*trow+texp0+5n} {q14*qe/(texp1-texp0)}
++ {tstart+14*trow+texp1} {q14*qe/(texp1-texp0)} {tstart+14*trow+texp1+5n} 0
++ {tstart+15*trow+texp0} 0 {tstart+15*trow+texp0+5n} {q15*qe/(texp1-texp0)}
++ {tstart+15*trow+texp1} {q15*qe/(texp1-texp0)} {tstart+15*trow+texp1+5n} 0 )
 
 .save v(hr) v(hs) v(lr) v(ls) v(col) v(sel) v(tx) v(hrg) v(hsg)
 + v(xcore.xpix.fd)

@@ -264,13 +264,29 @@ def test_ratio_from_rows():
     assert figures["col_headroom_v"] == pytest.approx(3.3 - 0.4 - 2.38)
     # hs of the packet row at 2.18 V against the clip at 3.1 V
     assert figures["high_clip_margin_v"] == pytest.approx(0.92)
-    # 200 e- over 10 mV of fd in the high range and 13 mV in the unity range
-    assert figures["fd_cap_high_ff"] == pytest.approx(200 * 1.602176634e-4 / 10e-3, rel=1e-6)
-    assert figures["fd_cap_unity_ff"] == pytest.approx(200 * 1.602176634e-4 / 13e-3, rel=1e-6)
+    # test charge of 200 e- over 16 mV of fd with the loop open and 20 mV in
+    # unity gain, not the packet's own steps of 10 mV and 13 mV
+    assert figures["fd_cap_high_ff"] == pytest.approx(200 * 1.602176634e-4 / 16e-3, rel=1e-6)
+    assert figures["fd_cap_unity_ff"] == pytest.approx(200 * 1.602176634e-4 / 20e-3, rel=1e-6)
+    # the packet's 10 mV above the dark row at 12.5 e-/mV
+    assert figures["moved_e"] == pytest.approx(125, rel=1e-6)
+    assert figures["dark_moved_e"] == pytest.approx(12.5, rel=1e-6)
 
 
 def test_ratio_packet_that_lifts_fd_fails():
     text = rows_case().replace("row_fdt_3 = 0.0110", "row_fdt_3 = 0.0005")
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_figures(text, 3.3, 1, 3)
+
+
+def test_ratio_without_test_charge_fails():
+    for line in ("test_step_unity_v = 0.020\n", "test_charge_e = 200\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.ratio_figures(rows_case().replace(line, ""), 3.3, 1, 3)
+
+
+def test_ratio_test_charge_that_lifts_fd_fails():
+    text = rows_case().replace("test_step_open_v = 0.016", "test_step_open_v = -0.016")
     with pytest.raises(measure.MeasureError):
         measure.ratio_figures(text, 3.3, 1, 3)
 
@@ -300,6 +316,115 @@ def test_channel_from_rows():
     figures = measure.channel_figures(rows_case(), 1, 3)
     assert figures["read_errors"] == 2
     assert figures["dark_high_mv"] == pytest.approx(20)
+
+
+# ----------------------------------------------------------------------------
+# Dark rows after lit rows
+# ----------------------------------------------------------------------------
+
+# 200 e- of test charge over 16.02 mV of fd is exactly 2 fF, so a row that
+# moves N electrons steps fd by N x 0.0801 mV
+TEST_STEP_V = 200 * 1.602176634e-19 / 2e-15
+
+
+def dark_after_lit_case(moved, high=0.040, unity=0.010, step=TEST_STEP_V, drain=0.030):
+    """Fifteen rows whose fd steps carry the given electrons (row: e-, 0
+    where not given); the last row reads the given dark outputs, and pd
+    ends each transfer from the lit row 8 on at 1.54 V + drain ln(k + 1)."""
+    lines = ["test_charge_e = 200", f"test_step_open_v = {step:.9g}"]
+    lines += [f"row_pdon_{8 + k} = {1.54 + drain * math.log(k + 1):.9g}" for k in range(7)]
+    for row in range(15):
+        electrons = moved.get(row, 0.0)
+        dark = row == 14
+        values = {"hr": 1.7, "hs": 1.7 + (high if dark else 0.02),
+                  "lr": 1.71, "ls": 1.71 - (unity if dark else 0.005),
+                  "fdt": electrons * 1.602176634e-19 / 2e-15, "fdu": 0.0, "col": 2.4}
+        lines += [f"row_{kind}_{row} = {value:.9g}" for kind, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def settled_rows(pedestal=2.0, slope=40.0):
+    """Rows 9 to 14, the first to sixth dark rows after the lit row 8,
+    along pedestal + slope ln((k + 1) / k)."""
+    return {8 + k: pedestal + slope * math.log((k + 1) / k) for k in range(1, 7)}
+
+
+def test_dark_after_lit_known_answers():
+    moved = {**settled_rows(), 0: 3000, 1: 35, 2: 180, 3: 3000, 7: 150, 8: 3000}
+    figures = measure.dark_after_lit_figures(dark_after_lit_case(moved))
+    dark = 2 + 40 * math.log(7 / 6)
+    assert figures["fd_cap_ff"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["lag_e"] == pytest.approx(35, rel=1e-6)
+    assert figures["dark_e"] == pytest.approx(dark, rel=1e-6)
+    assert figures["moved_1_e"] == pytest.approx(180, rel=1e-6)
+    assert figures["moved_3_e"] == pytest.approx(150, rel=1e-6)
+    assert figures["share_1_pct"] == pytest.approx(100 * (180 - dark) / 200, rel=1e-6)
+    assert figures["share_3_pct"] == pytest.approx(100 * (150 - dark) / 200, rel=1e-6)
+    assert figures["share_error_pct"] == pytest.approx(100 - 100 * (150 - dark) / 200, rel=1e-6)
+    assert figures["lag_slope_e"] == pytest.approx(40, rel=1e-6)
+    assert figures["pedestal_e"] == pytest.approx(2, rel=1e-6)
+    # 40 e- per e-fold of drain time over 30 mV per e-fold
+    assert figures["pd_slope_mv"] == pytest.approx(30, rel=1e-6)
+    assert figures["free_cap_ff"] == pytest.approx(40 * 1.602176634e-4 / 0.030, rel=1e-6)
+    assert figures["dark_high_mv"] == pytest.approx(40)
+    assert figures["dark_unity_mv"] == pytest.approx(10)
+    assert figures["dark_errors"] == 0
+
+
+def test_dark_after_lit_worst_in_both_orders():
+    first = {**settled_rows(), 1: 35, 2: 180, 7: 150}
+    second = {**settled_rows(), 1: 20, 2: 150, 7: 180}
+    one = measure.dark_after_lit_figures(dark_after_lit_case(first))
+    two = measure.dark_after_lit_figures(dark_after_lit_case(second))
+    # the lag is row 1's 35 e- in one case and row 9's 29.7 e- in the other
+    assert one["lag_e"] == pytest.approx(35, rel=1e-6)
+    assert two["lag_e"] == pytest.approx(2 + 40 * math.log(2), rel=1e-6)
+    assert one["share_error_pct"] == pytest.approx(two["share_error_pct"], rel=1e-9)
+    assert one["share_1_pct"] > one["share_3_pct"]
+    assert two["share_3_pct"] > two["share_1_pct"]
+    # a share above 100 % is as far off as one below
+    over = {**settled_rows(), 1: 35, 2: 240, 7: 200}
+    figures = measure.dark_after_lit_figures(dark_after_lit_case(over))
+    assert figures["share_error_pct"] == pytest.approx(100 * (240 - 2 - 40 * math.log(7 / 6)) / 200 - 100,
+                                                       rel=1e-6)
+
+
+def test_dark_after_lit_negative_lag_kept_with_its_sign():
+    figures = measure.dark_after_lit_figures(dark_after_lit_case({**settled_rows(), 1: -40}))
+    assert figures["lag_e"] == pytest.approx(-40, rel=1e-6)
+
+
+def test_dark_after_lit_dark_checks():
+    moved = {**settled_rows(), 1: 35, 2: 180, 7: 150}
+    assert measure.dark_after_lit_figures(dark_after_lit_case(moved, high=0.06))["dark_errors"] == 1
+    assert measure.dark_after_lit_figures(dark_after_lit_case(moved, unity=-0.03))["dark_errors"] == 1
+    assert measure.dark_after_lit_figures(dark_after_lit_case(moved, high=-0.06, unity=0.03))["dark_errors"] == 2
+
+
+def test_dark_after_lit_test_charge_sets_the_scale():
+    # half the fd step for the same test charge is twice C_FD and twice every charge
+    moved = {**settled_rows(), 1: 35, 2: 180, 7: 150}
+    figures = measure.dark_after_lit_figures(dark_after_lit_case(moved, step=TEST_STEP_V / 2))
+    assert figures["fd_cap_ff"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["lag_e"] == pytest.approx(70, rel=1e-6)
+
+
+def test_dark_after_lit_bad_test_charge_fails():
+    moved = {**settled_rows(), 1: 35, 2: 180, 7: 150}
+    text = dark_after_lit_case(moved)
+    for broken in (text.replace("test_step_open_v", "test_step_xx"),
+                   text.replace(f"test_step_open_v = {TEST_STEP_V:.9g}", "test_step_open_v = 0.0x"),
+                   dark_after_lit_case(moved, step=-TEST_STEP_V),
+                   text.replace("row_fdt_14", "row_fdt_xx"),
+                   text.replace("row_pdon_14", "row_pdon_xx"),
+                   dark_after_lit_case(moved, drain=-0.030)):
+        with pytest.raises(measure.MeasureError):
+            measure.dark_after_lit_figures(broken)
+
+
+def test_lag_fit_too_few_rows_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.lag_fit([30, 18])
 
 
 def test_rows_missing_row_fails():

@@ -1,0 +1,24 @@
+Dark rows after lit rows, attempt 1
+===================================
+
+Change: the transfer pulse keeps its window (clocks 121 to 140 of the row)
+with 500 ns rising and falling edges in place of 2 ns, so that the gate's
+channel follows its edges slowly while pd is coupled to tx through the
+island's overlap and wiring. Netlist: extracted core, core rig, deck of the
+dark_after_lit bench with only the vtx source changed (scratch copy of
+"signoff sim signoff/channel.toml dark_after_lit").
+
+The results at two corners are given in the following table, against the
+same runs with 2 ns edges.
+
+=========  ============  ============  ============  ============
+Corner     lag_e         dark_e        share_1       share_3
+=========  ============  ============  ============  ============
+typical    26.4 (26.2)   6.6 (6.5)     73.3 (73.2)   58.3 (58.3)
+fast_hot   33.8 (33.4)   9.5 (9.5)     70.1 (70.1)   53.8 (53.9)
+=========  ============  ============  ============  ============
+
+Nothing moved by more than 0.4 e-. The lag comes from the gate's
+subthreshold drain while tx is high, whose end level depends on the summed
+drain time since the last packet and not on how the gate got there, so the
+edges were returned to 2 ns.

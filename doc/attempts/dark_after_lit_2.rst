@@ -1,0 +1,24 @@
+Dark rows after lit rows, attempt 2
+===================================
+
+Change: vtg lowered from 2.1 V to 1.9 V, the lower end of its window (the
+gate's channel must stay above the pinning level of 1.0 V at slow_cold,
+where it carries 10 pA at 1.36 V with vtg at 2.1 V). A higher vtg is not
+open, because the channel already reaches 1.70 V at fast_hot against fd's
+1.75 V at the unity full scale. Netlist: extracted core, core rig, deck of
+the dark_after_lit bench with only the vtg parameter changed (scratch copy
+of "signoff sim signoff/channel.toml dark_after_lit").
+
+The results at two corners are given in the following table, against the
+runs at 2.1 V.
+
+=========  ============  ============  ============  ============
+Corner     lag_e         dark_e        share_1       share_3
+=========  ============  ============  ============  ============
+typical    26.7 (26.2)   6.6 (6.5)     73.2 (73.2)   58.0 (58.3)
+fast_hot   33.7 (33.4)   9.4 (9.5)     70.1 (70.1)   53.6 (53.9)
+=========  ============  ============  ============  ============
+
+A lower channel leaves pd's island at a lower level, where its junction
+holds a little more, and the drain law is the same, so the lag rose by
+0.3 to 0.5 e-. vtg stays at 2.1 V.

@@ -1,0 +1,14 @@
+Overload bench, attempt 5
+=========================
+
+Change: vtg lowered from 2.1 V to 1.9 V, the lower end of the window that
+keeps the gate's channel above the pinning level at slow_cold. Netlist:
+extracted core, core rig, the charge-state bench photodiode, deck of the
+overload bench with only the vtg parameter changed (scratch copy of
+"signoff sim signoff/channel.toml overload --corner fast_hot").
+
+Result at fast_hot: the dark row after 30,000 e- reads 56.2 mV in the high
+range and 1.7 mV in the unity range, against 57.2 mV and 1.8 mV at 2.1 V.
+Spill-back from fd is not the cause at this vtg (the channel lies below fd
+down to the unity full scale), and the island's lag is the same at either
+level. vtg stays at 2.1 V.

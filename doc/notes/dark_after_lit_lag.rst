@@ -1,0 +1,99 @@
+Lag and transfer share after lit rows
+=====================================
+
+The channel bench reads its dark row at power-up, before any packet, so
+its dark check never saw what a lit row leaves behind. The dark_after_lit
+bench reads the extracted core on the core rig in fifteen rows: a lit row
+of 3,000 e-, the first dark row after it (lag), 200 e- packets after one
+and after three dark rows (share), and six dark rows after a lit row, the
+last of which gives the dark level. Each charge is the open-loop C_FD,
+from a 200 e- test charge put on fd in the same deck, times the row's fd
+step. The share subtracts the dark level, as the range outputs subtract a
+dark row.
+
+1. Results
+----------
+
+The figures of "signoff sim signoff/channel.toml dark_after_lit --corner
+CORNER" (extracted core) are given in the following table. The limits are
+8 e- for the lag and the dark level, 50 mV and 20 mV for the dark outputs,
+and 2 % for the share.
+
+=========  ========  ========  ==========  ===========  =========  =========  ========
+Corner     Lag       Dark      Dark high   Dark unity   Share 1    Share 3    Free C
+           (e-)      (e-)      (mV)        (mV)         (%)        (%)        (fF)
+=========  ========  ========  ==========  ===========  =========  =========  ========
+typical    26.2      6.5       22.9        1.3          73.2       58.3       0.171
+slow_cold  20.6      5.1       17.1        1.5          76.6       63.7       0.153
+slow_hot   35.6      10.0      26.8        2.2          69.4       52.2       0.196
+fast_cold  19.0      4.9       18.8        -0.3         76.8       64.8       0.142
+fast_hot   33.4      9.5       34.5        1.2          70.1       53.9       0.186
+=========  ========  ========  ==========  ===========  =========  =========  ========
+
+The dark outputs meet the channel bench's limits at every corner. The
+dark level misses 8 e- at the hot corners, and the lag and the share miss
+at every corner. C_FD from the test charge is 2.25 to 2.42 fF.
+
+2. Mechanism
+------------
+
+The transfer gate's drawn source island (its junction, overlap and wiring)
+is a free capacitance on pd above the bench photodiode's pinning level.
+The rising edge of tx lifts pd above that level through the island's
+coupling to tx, so during the pulse the well is empty and a packet of a few
+hundred electrons sits on the island alone. While tx is high, the gate's
+subthreshold current drains pd along
+V = V0 + s ln(t), where t is the drain time summed over every pulse since
+the last packet filled pd. The k-th dark row after a lit row therefore
+moves C s ln((k + 1) / k), and a packet after k dark rows first refills
+what those rows drained. The bench prints s as pd_slope_mv (24.5 to
+36.1 mV, from pd at the end of each pulse) and C s as lag_slope_e (fitted
+over the six dark rows), and free C is their ratio. The 200 e- packets lose
+more than C s ln(k + 1) alone predicts, 54 e- and 83 e- at typical against
+22 e- and 45 e-.
+
+The lag also depends on the lit row. At typical the first dark row moves
+26.2 e- after 3,000 e-, 15.7 to 17.9 e- after 6,000 e- (ratio bench) and
+7.9 e- after 30,000 e- (overload bench), and at fast_hot 33.4, 23.3 to
+24.5 and 16.0 e-. The bench uses 3,000 e-, the largest lag of the three.
+
+3. What the island must reach
+-----------------------------
+
+Two scratch copies of the extracted core took capacitance off pd: first
+the extracted wiring on pd (60 aF to tx, 45 aF to vss, 18 aF to fd and
+11 aF to the tail), then also the gate's source junction (area and
+perimeter set near zero, which leaves the gate's own overlap). The results
+of the dark_after_lit deck on them are given in the following table.
+
+===========================  ========  ========  =========  =========  ========
+Netlist and corner           Lag       Dark      Share 1    Share 3    Free C
+                             (e-)      (e-)      (%)        (%)        (fF)
+===========================  ========  ========  =========  =========  ========
+extracted core, typical      26.2      6.5       73.2       58.3       0.171
+extracted core, fast_hot     33.4      9.5       70.1       53.9       0.186
+no wiring on pd, typical     19.5      3.8       86.7       77.4       0.156
+no wiring on pd, fast_hot    24.4      6.2       85.3       74.9       0.156
+gate alone, typical          8.5       1.6       92.0       87.9       0.067
+gate alone, fast_hot         11.4      2.9       91.1       86.0       0.068
+===========================  ========  ========  =========  =========  ========
+
+The source junction is the larger part of the island. With the gate's
+overlap alone the lag still misses 8 e- (8.5 e- at typical, 11.4 e- at
+fast_hot), as the C nVT ln 2 law predicts for one 0.30 um finger, and the
+share after three dark rows is 86 to 88 %, so no drawn gate reaches the 2 %
+share with this bench photodiode.
+A pinned diode has no free node: its transfer gate meets the diode's
+potential well and not a source diffusion, which the kit's PCells cannot
+draw. The dark level meets 8 e- at both corners once the wiring is off pd.
+
+4. Attempts
+-----------
+
+Three changes to the row were tried on the extracted core (attempts 1 to 3
+of the dark rows after lit rows): 500 ns edges on the transfer pulse, vtg at
+1.9 V, and a second transfer pulse in the idle phase. Edges and vtg moved
+nothing by more than 0.5 e-. The idle pulse halved the lag and met the
+dark level, but a 200 e- packet after three dark rows then kept only 35 to
+41 %, so it was not kept. The lag row stays unmet with these three records,
+and the share and the dark level wait on the transfer gate's source island.

@@ -293,7 +293,7 @@ def overload_figures(text, overload_row=2, dark_row=3):
             "overload_high_v": rows[overload_row]["high"]}
 
 
-def test_capacitance(text, ranges=("open",)):
+def fd_capacitance(text, ranges=("open",)):
     """fd capacitance of each range as a known test charge over the fd
     step that it made, in farads."""
     names = ["test_charge_e"] + [f"test_step_{kind}_v" for kind in ranges]
@@ -317,7 +317,7 @@ def ratio_figures(text, vdda, dark_row=2, signal_row=5, packet_e=200):
     subtracted."""
     rows = row_figures(text, "row", [dark_row, signal_row])
     dark, signal = rows[dark_row], rows[signal_row]
-    capacitance = test_capacitance(text, ("open", "unity"))
+    capacitance = fd_capacitance(text, ("open", "unity"))
     column = min(dark["column"], signal["column"])
     headroom = vdda - 0.4 - max(dark["column"], signal["column"])
     step = signal["transfer"] - dark["transfer"]
@@ -383,7 +383,7 @@ def dark_after_lit_figures(text, lag_rows=(1, 9), share_rows=((1, 2), (3, 7)),
     settled_rows = list(settled_rows)
     rows = row_figures(text, "row", sorted(set(lag_rows) | set(settled_rows)
                                            | {row for _, row in share_rows}))
-    capacitance = test_capacitance(text)["open"]
+    capacitance = fd_capacitance(text)["open"]
 
     def electrons(row):
         return rows[row]["transfer"] * capacitance / ELECTRON_CHARGE

@@ -422,6 +422,16 @@ def test_dark_after_lit_bad_test_charge_fails():
             measure.dark_after_lit_figures(broken)
 
 
+def test_fd_capacitance_known_answer_and_bad_charge():
+    text = "test_charge_e = 100\ntest_step_open_v = 0.008\ntest_step_unity_v = 0.010\n"
+    capacitance = measure.fd_capacitance(text, ("open", "unity"))
+    assert capacitance["open"] == pytest.approx(100 * 1.602176634e-19 / 0.008, rel=1e-9)
+    assert capacitance["unity"] == pytest.approx(100 * 1.602176634e-19 / 0.010, rel=1e-9)
+    for broken in (text.replace("= 100", "= 0"), text.replace("0.010", "0.0")):
+        with pytest.raises(measure.MeasureError):
+            measure.fd_capacitance(broken, ("open", "unity"))
+
+
 def test_lag_fit_too_few_rows_fails():
     with pytest.raises(measure.MeasureError):
         measure.lag_fit([30, 18])

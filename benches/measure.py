@@ -360,18 +360,18 @@ def lag_fit(moved):
 
 
 def level_slope(levels):
-    """Slope nVT of levels[k] = start + nVT ln(k + 1), pd at the end of the
-    transfer pulse in a lit row (k = 0) and the k dark rows after it."""
+    """Slope nVT of levels[k - 1] = start + nVT ln(k + 1), pd at the end of
+    the transfer pulse in the k-th dark row after a lit row."""
     if len(levels) < 3:
         raise MeasureError("a level fit needs three rows or more")
-    slope, _ = straight_line([math.log(k + 1) for k in range(len(levels))], levels)
+    slope, _ = straight_line([math.log(k + 1) for k in range(1, len(levels) + 1)], levels)
     if slope <= 0:
         raise MeasureError(f"pd falls by {-slope:.4g} V per e-fold of drain time")
     return slope
 
 
 def dark_after_lit_figures(text, lag_rows=(1, 9), share_rows=((1, 2), (3, 7)),
-                           lit_row=8, settled_rows=range(9, 15), packet_e=200):
+                           settled_rows=range(9, 15), packet_e=200):
     """Charges on fd after lit rows, each the open-loop C_FD from the test
     charge times the row's fd step: the lag (first dark row after a lit
     row, the larger of the listed rows), the dark level (the last of the
@@ -379,7 +379,9 @@ def dark_after_lit_figures(text, lag_rows=(1, 9), share_rows=((1, 2), (3, 7)),
     200 e- packet after one and after three dark rows, with the dark level
     subtracted as the range outputs subtract a dark row. The free
     capacitance on pd is the lag fit's slope over the slope of pd's level
-    at the end of each transfer pulse, from the lit row on."""
+    at the end of the transfer pulse in the same dark rows. The lit row's
+    own level is left out, because fd is then far below its reset level
+    and pulls pd down through their coupling."""
     settled_rows = list(settled_rows)
     rows = row_figures(text, "row", sorted(set(lag_rows) | set(settled_rows)
                                            | {row for _, row in share_rows}))
@@ -405,8 +407,8 @@ def dark_after_lit_figures(text, lag_rows=(1, 9), share_rows=((1, 2), (3, 7)),
         figures[f"share_{count}_pct"] = share
         worst = abs(share - 100) if worst is None else max(worst, abs(share - 100))
     figures["share_error_pct"] = worst
-    levels = read_figures(text, [f"row_pdon_{row}" for row in [lit_row] + settled_rows])
-    drain = level_slope([levels[f"row_pdon_{row}"] for row in [lit_row] + settled_rows])
+    levels = read_figures(text, [f"row_pdon_{row}" for row in settled_rows])
+    drain = level_slope([levels[f"row_pdon_{row}"] for row in settled_rows])
     figures["lag_slope_e"] = slope
     figures["pedestal_e"] = pedestal
     figures["pd_slope_mv"] = 1000 * drain

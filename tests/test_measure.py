@@ -330,9 +330,10 @@ TEST_STEP_V = 200 * 1.602176634e-19 / 2e-15
 def dark_after_lit_case(moved, high=0.040, unity=0.010, step=TEST_STEP_V, drain=0.030):
     """Fifteen rows whose fd steps carry the given electrons (row: e-, 0
     where not given); the last row reads the given dark outputs, and pd
-    ends each transfer from the lit row 8 on at 1.54 V + drain ln(k + 1)."""
-    lines = ["test_charge_e = 200", f"test_step_open_v = {step:.9g}"]
-    lines += [f"row_pdon_{8 + k} = {1.54 + drain * math.log(k + 1):.9g}" for k in range(7)]
+    ends the transfer in the k-th dark row after the lit row 8 at
+    1.54 V + drain ln(k + 1). The lit row's own level is off that line."""
+    lines = ["test_charge_e = 200", f"test_step_open_v = {step:.9g}", "row_pdon_8 = 1.40"]
+    lines += [f"row_pdon_{8 + k} = {1.54 + drain * math.log(k + 1):.9g}" for k in range(1, 7)]
     for row in range(15):
         electrons = moved.get(row, 0.0)
         dark = row == 14

@@ -23,11 +23,11 @@ and 2 % for the share.
 Corner     Lag       Dark      Dark high   Dark unity   Share 1    Share 3    Free C
            (e-)      (e-)      (mV)        (mV)         (%)        (%)        (fF)
 =========  ========  ========  ==========  ===========  =========  =========  ========
-typical    26.2      6.5       22.9        1.3          73.2       58.3       0.171
-slow_cold  20.6      5.1       17.1        1.5          76.6       63.7       0.153
-slow_hot   35.6      10.0      26.8        2.2          69.4       52.2       0.196
-fast_cold  19.0      4.9       18.8        -0.3         76.8       64.8       0.142
-fast_hot   33.4      9.5       34.5        1.2          70.1       53.9       0.186
+typical    26.2      6.5       22.9        1.3          73.2       58.3       0.212
+slow_cold  20.6      5.1       17.1        1.5          76.6       63.7       0.200
+slow_hot   35.6      10.0      26.8        2.2          69.4       52.2       0.234
+fast_cold  19.0      4.9       18.8        -0.3         76.8       64.8       0.190
+fast_hot   33.4      9.5       34.5        1.2          70.1       53.9       0.227
 =========  ========  ========  ==========  ===========  =========  =========  ========
 
 The dark outputs meet the channel bench's limits at every corner. The
@@ -38,19 +38,20 @@ at every corner. C_FD from the test charge is 2.25 to 2.42 fF.
 ------------
 
 The transfer gate's drawn source island (its junction, overlap and wiring)
-is a free capacitance on pd above the bench photodiode's pinning level.
-The rising edge of tx lifts pd above that level through the island's
-coupling to tx, so during the pulse the well is empty and a packet of a few
-hundred electrons sits on the island alone. While tx is high, the gate's
-subthreshold current drains pd along
-V = V0 + s ln(t), where t is the drain time summed over every pulse since
-the last packet filled pd. The k-th dark row after a lit row therefore
-moves C s ln((k + 1) / k), and a packet after k dark rows first refills
-what those rows drained. The bench prints s as pd_slope_mv (24.5 to
-36.1 mV, from pd at the end of each pulse) and C s as lag_slope_e (fitted
-over the six dark rows), and free C is their ratio. The 200 e- packets lose
-more than C s ln(k + 1) alone predicts, 54 e- and 83 e- at typical against
-22 e- and 45 e-.
+is a free capacitance on pd above the bench photodiode's pinning level. The
+rising edge of tx lifts pd above that level through the island's coupling
+to tx, so during the pulse the well is empty and a packet of a few hundred
+electrons sits on the island alone. While tx is high, the gate's
+subthreshold current drains pd along V = V0 + s ln(t), where t is the drain
+time summed over every pulse since the last packet filled pd. The k-th dark
+row after a lit row therefore moves C s ln((k + 1) / k), and a packet after
+k dark rows first refills what those rows drained. The bench prints s as
+pd_slope_mv (18.4 to 30.2 mV, from pd at the end of the pulse in the six
+dark rows) and C s as lag_slope_e (fitted over the same rows), and free C
+is their ratio. It is an estimate of the island's effect rather than the
+sum of its capacitors (section 3). The 200 e- packets lose more than
+C s ln(k + 1) alone predicts, 54 e- and 83 e- at typical against 22 e- and
+45 e-.
 
 The lag also depends on the lit row. At typical the first dark row moves
 26.2 e- after 3,000 e-, 15.7 to 17.9 e- after 6,000 e- (ratio bench) and
@@ -70,15 +71,18 @@ of the dark_after_lit deck on them are given in the following table.
 Netlist and corner           Lag       Dark      Share 1    Share 3    Free C
                              (e-)      (e-)      (%)        (%)        (fF)
 ===========================  ========  ========  =========  =========  ========
-extracted core, typical      26.2      6.5       73.2       58.3       0.171
-extracted core, fast_hot     33.4      9.5       70.1       53.9       0.186
-no wiring on pd, typical     19.5      3.8       86.7       77.4       0.156
-no wiring on pd, fast_hot    24.4      6.2       85.3       74.9       0.156
-gate alone, typical          8.5       1.6       92.0       87.9       0.067
-gate alone, fast_hot         11.4      2.9       91.1       86.0       0.068
+extracted core, typical      26.2      6.5       73.2       58.3       0.212
+extracted core, fast_hot     33.4      9.5       70.1       53.9       0.227
+no wiring on pd, typical     19.5      3.8       86.7       77.4       0.161
+no wiring on pd, fast_hot    24.4      6.2       85.3       74.9       0.163
+gate alone, typical          8.5       1.6       92.0       87.9       0.068
+gate alone, fast_hot         11.4      2.9       91.1       86.0       0.070
 ===========================  ========  ========  =========  =========  ========
 
-The source junction is the larger part of the island. With the gate's
+Taking the 0.13 fF of extracted wiring off pd lowered the free C estimate
+by only 0.05 fF, while the lag fell by a quarter and the share rose by 13
+to 21 points. Taking the source junction off as well left the gate's own
+0.07 fF. With the gate's
 overlap alone the lag still misses 8 e- (8.5 e- at typical, 11.4 e- at
 fast_hot), as the C nVT ln 2 law predicts for one 0.30 um finger, and the
 share after three dark rows is 86 to 88 %, so no drawn gate reaches the 2 %

@@ -8,7 +8,21 @@ island's overlap and wiring. Netlist: extracted core, core rig, deck of the
 dark_after_lit bench with only the vtx source changed (scratch copy of
 "signoff sim signoff/channel.toml dark_after_lit").
 
-The results at two corners are given in the following table, against the
+On the landed core, with the least source island drawn (about 0.25 fF
+on pd), the results of the same change at typical and slow_hot are given
+in the following table, against the landed bench's own runs ("signoff sim
+signoff/channel.toml dark_after_lit --corner CORNER") in parentheses. The
+share after one dark row was not kept from the slow_hot run.
+
+=========  ============  ============  ============  ============
+Corner     lag_e         dark_e        share_1       share_3
+=========  ============  ============  ============  ============
+typical    17.2 (17.0)   4.8 (4.7)     77.5 (77.4)   67.1 (67.0)
+slow_hot   24.8 (24.5)   7.4 (7.3)     n/a           61.7 (61.4)
+=========  ============  ============  ============  ============
+
+On the extracted core with the earlier, larger island (about 0.35 fF on
+pd), the results at two corners are given in the following table, against the
 same runs with 2 ns edges.
 
 =========  ============  ============  ============  ============

@@ -8,7 +8,21 @@ Netlist: extracted core, core rig, deck of the dark_after_lit bench with a
 second pulse source in series with vtx (scratch copy of "signoff sim
 signoff/channel.toml dark_after_lit").
 
-The results at two corners are given in the following table, against the
+On the landed core, with the least source island drawn (about 0.25 fF
+on pd), the results of the same change at typical and slow_hot are given
+in the following table, against the landed bench's own runs ("signoff sim
+signoff/channel.toml dark_after_lit --corner CORNER") in parentheses. The
+share after one dark row was not kept from the slow_hot run.
+
+=========  ============  ============  ============  ============
+Corner     lag_e         dark_e        share_1       share_3
+=========  ============  ============  ============  ============
+typical    11.3 (17.0)   2.6 (4.7)     68.4 (77.4)   57.5 (67.0)
+slow_hot   15.6 (24.5)   4.5 (7.3)     n/a           49.3 (61.4)
+=========  ============  ============  ============  ============
+
+On the extracted core with the earlier, larger island (about 0.35 fF on
+pd), the results at two corners are given in the following table, against the
 runs with one pulse a row.
 
 =========  ============  ============  ============  ============
@@ -21,7 +35,8 @@ fast_hot   17.4 (33.4)   4.4 (9.5)     49.7 (70.1)   34.9 (53.9)
 The extra drain time halves the lag and brings the dark level under 8 e-,
 as the law C nVT ln((t + T) / t) predicts for a longer t, but the lag still
 misses 8 e-. Every packet must first refill what the extra pulses drained,
-so a 200 e- packet after three dark rows lands at only 35 to 41 %. Low
+so a 200 e- packet after three dark rows lands at only 35 to 41 % (49 to
+57 % on the landed island). Low
 light is what the high range is for, so the pulse was not kept, and the
 sequencer keeps one transfer pulse a row. The same pulse was tried on the
 schematic with the earlier photodiode model (overload attempt 3), with the

@@ -13,3 +13,10 @@ against 57.2 mV and 1.8 mV with 2 ns edges and the limits of 50 mV and
 20 mV. That row moves about 16 e- onto fd, the lag that the transfer gate's
 source island leaves after a lit row (see the note on lag after lit rows),
 and the edges do not change the drain time that sets it.
+
+Since then the transfer gate's source island was drawn at its least (about
+0.25 fF on pd, from about 0.35 fF) and the bench photodiode's full well was
+raised to 1.39 fF, and the landed bench meets the row at every corner: 3.5
+to 29.6 mV high and -0.7 to 2.6 mV unity ("signoff sim
+signoff/channel.toml overload --corner CORNER", five corners, extracted
+core). This record is kept as history.

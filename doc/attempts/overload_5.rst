@@ -12,3 +12,10 @@ range and 1.7 mV in the unity range, against 57.2 mV and 1.8 mV at 2.1 V.
 Spill-back from fd is not the cause at this vtg (the channel lies below fd
 down to the unity full scale), and the island's lag is the same at either
 level. vtg stays at 2.1 V.
+
+Since then the transfer gate's source island was drawn at its least (about
+0.25 fF on pd, from about 0.35 fF) and the bench photodiode's full well was
+raised to 1.39 fF, and the landed bench meets the row at every corner: 3.5
+to 29.6 mV high and -0.7 to 2.6 mV unity ("signoff sim
+signoff/channel.toml overload --corner CORNER", five corners, extracted
+core). This record is kept as history.

@@ -15,3 +15,10 @@ to 41 % of its charge on fd (dark rows after lit rows, attempt 3), against
 extra pulse drained. The pulse was not kept, so the overload row stays
 unmet at fast_hot by 7 mV. Both rows follow the free capacitance on pd, and
 a smaller transfer gate source island serves both.
+
+Since then the transfer gate's source island was drawn at its least (about
+0.25 fF on pd, from about 0.35 fF) and the bench photodiode's full well was
+raised to 1.39 fF, and the landed bench meets the row at every corner: 3.5
+to 29.6 mV high and -0.7 to 2.6 mV unity ("signoff sim
+signoff/channel.toml overload --corner CORNER", five corners, extracted
+core). This record is kept as history.

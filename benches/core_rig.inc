@@ -14,7 +14,7 @@
 * fd floats through most of the row, and at the channel's reltol of 1e-3 its
 * level wandered by a few tenths of a mV, which the high range multiplies by
 * about 45. These runs are short, so they take a tenth of that. At some
-* crossed corners and mismatch samples the priming transfer then stopped on
+* crossed corners and mismatch samples the first lit row's transfer then stopped on
 * a timestep of 2.5e-19 s. A truncation tolerance of 3 instead of 7 keeps
 * the steps short enough through that edge, at 2.6 times the run time.
 .option reltol=1e-4 abstol=1e-11 chgtol=1e-15 trtol=3

@@ -2,7 +2,7 @@
 * model_row.sp   transistor rows compared with the channel model
 * ============================================================================
 
-* rows: dark, priming packet, dark, dark, 200 e-. Nothing printed here goes
+* rows: dark, lit, dark, dark, 200 e-. Nothing printed here goes
 * into the model. The run stops once the packet's high signal is held.
 .param tclk  = 100n
 .param trow  = {400*tclk}

@@ -2,7 +2,7 @@
 * model_transfer.sp   charge on fd in unity gain, compared row's history
 * ============================================================================
 
-* rows: dark, priming packet, dark, dark, 200 e-, the packets of the compared
+* rows: dark, lit, dark, dark, 200 e-, the packets of the compared
 * rows. The feedback switch is held closed by its own low-impedance source,
 * so fd is read in unity gain through every transfer and the column never
 * clips. Row 0, with the bench photodiode still empty, puts qmeter electrons

@@ -2,7 +2,7 @@
 * noise_row.sp   transient references for the noise bench
 * ============================================================================
 
-* rows: dark, dark, priming packet, two empty rows, 200 e-, as in the ratio bench
+* rows: dark, dark, lit, dark, dark, 200 e-
 .param tclk = 100n
 .param trow = {400*tclk}
 .param q0 = 0     q1 = 0  q2 = 6000  q3 = 0

@@ -17,11 +17,12 @@
 * and the well holds exactly its integral.
 *
 * cwell sets the full well. Near 0 V the gate's off barrier (tx at 0 V)
-* gives way, so a larger packet spills over the gate into fd, at 0.94 V
-* (fast_hot) to 1.31 V (slow_cold) below vpin. cwell is set so that the
-* full well stays above the unity full scale of 8,000 e- at fast_hot, which
-* leaves about 11,400 e- at slow_cold (photodiode bench). The smoothing width
-* of 0.5 e- keeps the knee at vpin differentiable for Newton.
+* gives way, so a larger packet spills over the gate into fd, at 1.14 V
+* (fast_hot) to 1.51 V (slow_cold) below vpin = 1.2 V. cwell is set so that
+* the full well stays above the unity full scale of 8,000 e- at fast_hot,
+* which leaves about 10,800 e- at slow_cold (photodiode bench). The
+* smoothing width of 0.5 e- keeps the knee at vpin differentiable for
+* Newton.
 *
 * The model starts empty at its pinning level from power-up. While empty is
 * high (an ideal switch, part of this bench model), the charge state is held
@@ -30,7 +31,7 @@
 * empty high.
 
 .subckt photodiode pd vss vpin empty
-.param cwell = 1.39f
+.param cwell = 1.15f
 .param cfree = 1e-18
 .param width = {0.5*1.602e-19}
 

@@ -4,7 +4,7 @@
 
 .include $ROOT/benches/photodiode.inc
 
-.param vrst = 2.45 vtg = 2.1 vpin = 1.0
+.param vrst = 2.45 vtg = 2.1 vpin = 1.2
 .param qe = 1.602e-19
 .param trow = 40u texp0 = 1u texp1 = 3.8u
 .param packet = 2000 flood = 30000

@@ -2,7 +2,7 @@
 * power.sp   power of every supply and reference over one row
 * ============================================================================
 
-* rows: priming, dark; power is averaged over the dark row
+* rows: dark, dark; power is averaged over the second row
 .param tclk = 100n
 .param trow = {400*tclk}
 .param q0 = 0  q1 = 0  q2 = 0  q3 = 0

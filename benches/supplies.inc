@@ -12,7 +12,7 @@
 .param texp0  = {10*tclk}
 .param texp1  = {38*tclk}
 .param qe     = 1.602e-19
-.param vpin   = 1.0
+.param vpin   = 1.2
 .param vtg    = 2.1
 .param tramp  = 100n
 .param q8 = 0   q9 = 0   q10 = 0  q11 = 0

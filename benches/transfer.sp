@@ -4,7 +4,7 @@
 
 .include $ROOT/benches/photodiode.inc
 
-.param vrst = 2.45 vtg = 2.1 vpin = 1.0
+.param vrst = 2.45 vtg = 2.1 vpin = 1.2
 .param qe = 1.602e-19 texp0 = 1u texp1 = 3.8u trow = 40u
 .param qtest = 2000
 .csparam qtest = {qtest}
@@ -76,7 +76,7 @@ vempty  empty   0       pwl(0 1 200n 1 205n 0)
 * ----------------------------------------------------------------------------
 
 * exposure inside each row, before its transfer
-* rows: 0 (8000, priming), 1 (0), 2 (0, then the test charge), 3 (200),
+* rows: 0 (8000, lit), 1 (0), 2 (0, then the test charge), 3 (200),
 * 4 (8000), 5 (200), 6 (2000)
 .param i200 = {200*qe/(texp1-texp0)}
 .param i2k  = {2000*qe/(texp1-texp0)}

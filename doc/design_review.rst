@@ -276,3 +276,119 @@ sequence table, and the fix is in the landed files.
        clock later.
      - sequencer testbench against the phase table; settling, ratio and
        channel benches on the new timing.
+
+5. Findings on the specification build
+======================================
+
+The build that met or listed every row of the specification was read again
+as a designer reads a landed block: its netlists and testbenches, the logs
+of every bench and corner of a clean-clone CI run, the model bench's
+algebra, the transfer gate's channel potential in short DC runs, and short
+runs of the overload and ratio benches with vtg lowered. Findings 21 to 30
+were found in that reading and finding 31 in the plan for the column ADC.
+Each fix is in the landed files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The model agreed with the transistors by construction. It took the
+       moved charge, A and tau from the very 200 e- row that it was
+       compared with, so its output was twice that row's column swing,
+       and halving the pixel's gain moved the error by 0.1 %.
+     - blocker
+     - Every parameter comes from a block run that shares no row with the
+       compared row: a unity-gain transfer run with the same row history,
+       test charges on fd for C_FD and A, tau from the test charge's
+       settling, the PGA's gain from a run of the PGA alone, and noise
+       from .noise of the held core.
+     - model bench at every corner (model_agreement row).
+   * - 22
+     - The fault that had to move a model figure moved none. C1 drawn as
+       one unit halved the transistors' output, while the model held
+       C1/C2 as design constants.
+     - major
+     - The model's PGA gain is measured. A pixel pair drawn 0.6 um wide in
+       schematic and layout moves the model's open-loop gain A to 18.5,
+       and C1 as one unit moves the PGA's gain to 1.00.
+     - faults pixel_pair_width (pixel_open_loop_gain row) and
+       pga_c1_one_unit (pga_gain row).
+   * - 23
+     - The channel bench's dark check could not fail. Its dark row was read
+       before any packet, while the old bench photodiode was parked at
+       vrst. A dark row two rows after a lit row read 51 to 91 mV high.
+     - blocker
+     - The dark level is judged in the sixth dark row after a lit row, and
+       the channel bench's comment says that its own dark row is read at
+       power-up.
+     - dark_after_lit bench at every corner (dark_after_lit and
+       dark_after_lit_outputs rows).
+   * - 24
+     - The bench photodiode was not pinned. About 0.35 fF above its pinning
+       level was drained along the gate's subthreshold curve, so a 200 e-
+       packet after dark rows landed at 0.51 to 0.65 of itself.
+     - major
+     - A bench-only charge-state photodiode with 1 aF above its pinning
+       level, empty from power-up. The transfer gate's own source island
+       is drawn at its least (about 0.25 fF, of which 61 aF is wiring).
+     - photodiode bench (photodiode_dark_drain and photodiode_full_well
+       rows); extracted_pixel bench prints the island's capacitance.
+   * - 25
+     - vtg at 2.7 V put the gate's channel above fd beyond about 3,600 e-
+       at fast_hot, so the row after an overload moved 290 to 810 e-.
+     - major
+     - vtg at 2.1 V. The channel lies 0.05 to 0.39 V below fd at the
+       unity full scale and 0.37 to 0.70 V above the pinning level.
+     - tg_channel bench (tg_margin_fd and tg_margin_pin rows), overload
+       bench at every corner (overload_recovery row, now met).
+   * - 26
+     - The transfer bench's meter sat outside the drawn source island and
+       counted 45 to 55 % of what reached fd. Its three attempts were run
+       on a schematic with 0.15 um gates.
+     - major
+     - Charge is counted on fd, as C_FD from a test charge in the same
+       deck times the fd step, in unity gain. Three new attempts were run
+       on the extracted pixel.
+     - transfer bench at every corner (transfer row, listed with its
+       attempts).
+   * - 27
+     - Figures named for 200 e- carried about 0.6 of the packet.
+     - minor
+     - The ratio and model benches print moved_e, the charge that landed
+       on fd, beside the figures of the 200 e- row.
+     - ratio and model benches.
+   * - 28
+     - The dynamic range was arithmetic on an assumed 0.3 V PGA floor.
+     - minor
+     - The unity full scale is where ls reaches the PGA's measured lower
+       limit in a transistor row, over noise_e from .noise.
+     - model bench (dynamic_range, a stretch row).
+   * - 29
+     - The README's CI time was not that of the last run.
+     - minor
+     - The README gives the time of the clean-clone run that made its
+       figures.
+     - README.
+   * - 30
+     - ``make channel`` failed on a fresh clone, because it did not draw
+       the core that the channel's benches simulate.
+     - major
+     - ``make channel`` draws the layout first, and CI calls it on its
+       clean checkout before anything else builds.
+     - .ci/run.
+   * - 31
+     - No drawn transfer gate can move 8 e- or less in the first dark row
+       after a lit row. Free capacitance C on pd moves C nVT ln 2 there,
+       and the gate's overlap alone gives more than 8 e- at 105 C.
+     - blocker
+     - The lag is printed as its own figure against 8 e-, with the
+       analysis and three attempts. The dark level is judged on a settled
+       history, and the model's moved charge comes from a run with the
+       compared row's history.
+     - dark_after_lit bench (lag row, listed with its attempts).

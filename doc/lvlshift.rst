@@ -21,7 +21,7 @@ drive the 20 fF switch gate of the testbench.
 ==========
 
 The following table lists the figures of ``benches/lvlshift.sp`` (one shifter
-on vdda and one on a 2.7 V vtg rail through 1 kohm, schematic).
+on vdda and one on a 2.1 V vtg rail through 1 kohm, schematic).
 
 =============================  ==========  ========  ==========
 Run                            lvl_errors  delay_ns  static_ua

@@ -10,3 +10,8 @@ the full well inside 8,000 to 9,000 e- at all of them. cwell is now
 1.39 fF, which holds 8,170 e- at fast_hot and 11,400 e- at slow_cold. vpin
 stays at 1.0 V, because raising it would narrow the spread only a little
 and take the same from the transfer gate's margin above the pinning level.
+
+Later the pinning level was raised to 1.2 V (see the note on the first
+dark row after power-up), and cwell went to 1.15 fF to keep the same depth
+in electrons: 8,160 e- at fast_hot and 10,840 e- at slow_cold ("signoff sim
+signoff/channel.toml photodiode", both corners).

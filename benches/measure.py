@@ -101,20 +101,24 @@ def gain_ratio(high_dark, high_signal, unity_dark, unity_signal):
     return (high_signal - high_dark) / unity
 
 
+def straight_line(xs, ys):
+    """Least-squares slope and offset of y = offset + slope x."""
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx == 0:
+        raise MeasureError("all abscissae are equal")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    return slope, mean_y - slope * mean_x
+
+
 def line_fit(steps, outputs):
     """Best straight line through (step, output); returns the worst
     deviation in percent of the output span and the span of steps."""
     if len(steps) != len(outputs) or len(steps) < 3:
         raise MeasureError("a line needs three points or more")
-    count = len(steps)
-    mean_x = sum(steps) / count
-    mean_y = sum(outputs) / count
-    sxx = sum((x - mean_x) ** 2 for x in steps)
-    if sxx == 0:
-        raise MeasureError("all steps are equal")
-    slope = sum((x - mean_x) * (y - mean_y)
-                for x, y in zip(steps, outputs)) / sxx
-    offset = mean_y - slope * mean_x
+    slope, offset = straight_line(steps, outputs)
     span = max(outputs) - min(outputs)
     if span <= 0:
         raise MeasureError("the outputs do not move")
@@ -335,18 +339,6 @@ def ratio_figures(text, vdda, dark_row=2, signal_row=5, packet_e=200):
             "fd_cap_unity_ff": 1e15 * capacitance["unity"],
             "col_reset_v": column,
             "col_headroom_v": headroom}
-
-
-def straight_line(xs, ys):
-    """Least-squares slope and offset of y = offset + slope x."""
-    count = len(xs)
-    mean_x = sum(xs) / count
-    mean_y = sum(ys) / count
-    sxx = sum((x - mean_x) ** 2 for x in xs)
-    if sxx == 0:
-        raise MeasureError("all abscissae are equal")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
-    return slope, mean_y - slope * mean_x
 
 
 def lag_fit(moved):

@@ -37,28 +37,17 @@ def test_transfer_charge_known_answer():
     assert result["cfd_ff"] == pytest.approx(100 * Q / 0.008 * 1e15, rel=1e-9)
 
 
-def test_transfer_charge_missing_meter_fails():
-    text = read("transfer.log").replace("transfer_test_step_v = 0.008\n", "")
+@pytest.mark.parametrize("old, new", [
+    ("transfer_test_step_v = 0.008\n", ""),                         # meter missing
+    ("transfer_fdt_4 = 0.0100", "transfer_fdt_4 = 0.01OO"),           # garbled
+    ("transfer_fdt_4 = 0.0100", "transfer_fdt_4 = 0.0005"),           # packet below dark
+    ("transfer_test_step_v = 0.008", "transfer_test_step_v = -0.008"),  # meter sign
+])
+def test_transfer_charge_bad_log_fails(old, new):
+    text = read("transfer.log")
+    assert old in text
     with pytest.raises(measure.MeasureError):
-        model.transfer_charge(text)
-
-
-def test_transfer_charge_garbled_fails():
-    text = read("transfer.log").replace("transfer_fdt_4 = 0.0100", "transfer_fdt_4 = 0.01OO")
-    with pytest.raises(measure.MeasureError):
-        model.transfer_charge(text)
-
-
-def test_transfer_charge_packet_below_dark_fails():
-    text = read("transfer.log").replace("transfer_fdt_4 = 0.0100", "transfer_fdt_4 = 0.0005")
-    with pytest.raises(measure.MeasureError):
-        model.transfer_charge(text)
-
-
-def test_transfer_charge_meter_sign_fails():
-    text = read("transfer.log").replace("transfer_test_step_v = 0.008", "transfer_test_step_v = -0.008")
-    with pytest.raises(measure.MeasureError):
-        model.transfer_charge(text)
+        model.transfer_charge(text.replace(old, new))
 
 
 # ----------------------------------------------------------------------------

@@ -26,3 +26,10 @@ transfer gate's source contact, because an earlier core that ran pd 40 um
 beside tx to its edge put 2.2 fF from tx on pd and no packet moved at all.
 
 The runs named are of the core_ratio bench on the core rig at reltol 1e-4 unless another bench is named.
+
+This note describes the earlier bench photodiode, a kit NMOS well. It was
+replaced by a charge-state model with 1 aF above its pinning level, which
+starts empty at power-up with no switch on pd, and the transfer gate's
+source island was drawn at its least. What stays is the island's own lag,
+measured by the dark_after_lit bench (the note on lag and transfer share
+after lit rows).

@@ -32,12 +32,17 @@ cosim: $(COSIM_LIB)
 # Layout
 # ----------------------------------------------------------------------------
 
+# The kit's PCell library writes its preprocessed modules under one fixed
+# name in the temporary folder, so two layouts drawn at once (planted faults
+# are built side by side) can delete each other's. Each run gets its own.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_TECH) $(KLAYOUT) -zz -r
+
 # core and its four blocks into build/layout
 layout:
-	KLAYOUT_PATH=$(PDK_TECH) $(KLAYOUT) -zz -r layout/core.py
+	$(KLAYOUT_RUN) layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 layout-plots: layout
-	KLAYOUT_PATH=$(PDK_TECH) $(KLAYOUT) -zz -r layout/plot.py
+	$(KLAYOUT_RUN) layout/plot.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # ----------------------------------------------------------------------------
 # Runs

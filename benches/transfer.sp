@@ -19,14 +19,16 @@
 * Supplies and references
 * ----------------------------------------------------------------------------
 
-vdda    vdda    0       {vdd}
-vrsts   vrsts   0       {vrst}
+* Every supply ramps up from zero, so the operating point is the trivial one
+* and the pixel powers up in the transient.
+vdda    vdda    0       pwl(0 0 100n {vdd})
+vrsts   vrsts   0       pwl(0 0 100n {vrst})
 rrst    vrsts   vrst    1k
-vpins   vpin_s  0       {vpin}
+vpins   vpin_s  0       pwl(0 0 100n {vpin})
 rpin    vpin_s  vpin    10k
 
 * 5 uA reference with its 10 Mohm output resistance
-iref    vdda    iref    5u
+iref    vdda    iref    pwl(0 0 100n 5u)
 rref    vdda    iref    10meg
 xbias   vdda    0       iref    coltail vbn     vbc     colbias
 

@@ -79,7 +79,7 @@ vddd      1.08 to 1.32 V               sequencer, kit buffers, level-shifter inp
 vss       0 V                          ground and substrate
 iref      5 uA into vss                column bias reference
 vrst      2.45 V                       floating-diffusion reset level
-vtg       2.7 V                        transfer-gate high level
+vtg       2.1 V                        transfer-gate high level
 vcm       1.7 V                        PGA reference
 pd        photodiode                   transfer-gate source
 clk       10 MHz, vddd logic           sequencer clock

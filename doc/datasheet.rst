@@ -227,8 +227,8 @@ through a transistor row that carries 10,000 e- on fd. The model bench
 gives 11,100 to 11,400 e- and 73.1 to 77.1 dB (73.1 dB at slow_hot, where
 the noise is highest), so the 72 dB stretch row is met at every corner
 (signoff sim signoff/channel.toml model --corner CORNER, each corner,
-extracted core). The bench photodiode's full well (near 8,000 e-, not yet
-tuned) is not part of this figure.
+extracted core). The bench photodiode's full well (8,160 e- at fast_hot to
+10,840 e- at slow_cold) is not part of this figure.
 
 8. Channel model
 ================
@@ -258,7 +258,7 @@ Deck                              Parameters
 ================================  ==============================================
 ``benches/model_transfer.sp``     charge on fd in a dark row and in the 200 e-
                                   row, with the compared rows' packets (dark,
-                                  priming packet, two dark rows, 200 e-) and the
+                                  lit row, two dark rows, 200 e-) and the
                                   feedback switch held closed, counted by a test
                                   charge on fd in the same run
 ``benches/model_block.sp``        C_FD of each range from test charges on fd
@@ -288,15 +288,18 @@ model --corner CORNER, one corner at a time, extracted core).
 
 .. include:: model_table.rst
 
-The model reads 1.6 to 2.9 % below the transistors against the 3 % limit
-(2.9 % at slow_cold). The cause is the charge on fd. The unity-gain
-transfer run counts 1.6 to 3.9 e- fewer than the compared open-loop row
-puts on fd (127.5 against 130.7 e- at typical, where a dark row carries
-1.5 e- of the difference, ``doc/notes/model_unity_transfer.rst``). Scaled
-to the compared row's own charge, the model's output lies within 0.6 % of
-the transistors' at every corner. The bench photodiode puts 0.52 to 0.64 of a 200 e-
-packet on fd after the priming row and two dark rows, which the model
-takes from the transfer run as it is.
+The model reads 1.5 to 2.6 % below the transistors against the 3 % limit
+(2.6 % at slow_cold, clean-clone CI run). The cause is the charge on fd.
+The unity-gain transfer run counts 1.6 to 3.7 e- fewer than the compared
+open-loop row puts on fd (139.9 against 143.1 e- at typical, where a dark
+row carries part of the difference, ``doc/notes/model_unity_transfer.rst``).
+Scaled to the compared row's own charge, the model's output lies within
+0.6 % of the transistors' at every corner (model bench runs at the five
+corners on the earlier, larger source island). A 200 e-
+packet after a lit row and two dark rows lands on fd at 0.68 to 0.75 of
+itself, because it first refills what the dark rows drained from the
+transfer gate's source island, and the model takes that share from the
+transfer run as it is.
 
 The PGA's gain in the model is the gain of the PGA run, so a slip in C1 or
 C2 no longer shows as a disagreement. It is held instead by its own row
@@ -339,21 +342,30 @@ Metal1 island shielded from the column. ``doc/layout.rst`` describes it.
 11. Open items
 ==============
 
-Four rows are not met, each after three recorded attempts
-(``doc/attempts``), and stay listed in signoff/pending with their best
-figures from the CI run (extracted pixel or core):
+Five rows are not met and stay listed in signoff/pending with their best
+figures from the clean-clone CI run (extracted pixel or core). Four of them
+carry three recorded attempts on the extracted netlist (``doc/attempts``).
 
-- Transfer of packets after dark and bright rows misses by 72 to 82 %
-  against 2 %. The bench photodiode is a lumped model that keeps 0.2 to
-  0.35 fF above its pinning level, which the gate drains a little at every
-  transfer, so part of each packet moves in later rows.
-- The dark row after four unity full scales reads high in both ranges,
-  for the same reason.
+- The lag, the charge in the first dark row after a lit row, reads 12.4 to
+  25.3 e- against 8 e-. The transfer gate's drawn source island (about
+  0.25 fF on pd) is drained by C nVT ln 2 there, and the gate's overlap
+  alone would still leave more than 8 e- at 105 C.
+- A 200 e- packet after one and after three dark rows lands at 74 to 81 %
+  and 61 to 72 % of a known charge on fd, against 2 %, because it first
+  refills what the dark rows drained from the same island.
+- The transfer bench's worst error is 32.7 to 36.0 % against 2 %, set by
+  its 200 e- packets after dark rows; 2,000 and 8,000 e- move within
+  0.4 %.
 - An unselected pixel loads the column with 3.22 to 3.40 fF against 3 fF,
   set by the drawable 0.3 um switches and their wiring.
-- fd leaks 25.8 fA at fast_hot against 10 fA, set by the three 0.3 um
-  junctions on fd. The noise row holds with it.
+- fd leaks 24.4 fA at fast_hot against 10 fA, set by the drain junctions
+  of the transfer gate and the reset NMOS on fd. Its three attempts ran on
+  the schematic, so this row is not claimed out of reach. The noise row
+  holds with it.
 
-The noise stretch row of 1.5 e- is printed and not met (best 1.59 e- at
+The dark level after lit rows (7.8 e- at worst, slow_hot) and the dark row
+after four unity full scales meet their rows at every corner.
+
+The noise stretch row of 1.5 e- is printed and not met (best 1.58 e- at
 fast_cold). The dynamic range's stretch row of 72 dB is met at every corner
 (73.1 dB at slow_hot, model bench).

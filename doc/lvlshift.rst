@@ -21,20 +21,25 @@ drive the 20 fF switch gate of the testbench.
 ==========
 
 The following table lists the figures of ``benches/lvlshift.sp`` (one shifter
-on vdda and one on a 2.1 V vtg rail through 1 kohm, schematic).
+on vdda and one on a 2.1 V vtg rail through 1 kohm, schematic). The five
+corners at 1.08 V logic come from the clean-clone CI run (signoff run of
+signoff/channel.toml), the other rows from ``signoff sim
+signoff/channel.toml lvlshift`` with ``--corner`` and ``--at`` as named.
+The delay is the worst edge of both shifters. It rose from 3.64 to
+4.91 ns at slow_hot when vtg went from 2.7 to 2.1 V, so the shifter on the
+vtg rail sets it.
 
 =============================  ==========  ========  ==========
 Run                            lvl_errors  delay_ns  static_ua
 =============================  ==========  ========  ==========
-typical                        0           2.49      1.0e-06
-slow_cold                      0           2.33      1.3e-08
-slow_hot                       0           3.64      2.0e-05
-fast_cold                      0           1.75      4.1e-06
-fast_hot                       0           2.78      3.6e-04
-slow_hot, vdd 3.6 V            0           3.64      2.4e-05
-slow_cold, vdd 3.6 V           0           2.34      1.9e-08
-fast_cold, vddd 1.08 V         0           1.87      4.1e-06
-slow_hot, vddd 0.85 V          0           6.59      2.0e-05
+typical, vddd 1.08 V           0           3.59      9.6e-07
+slow_cold, vddd 1.08 V         0           3.19      1.3e-08
+slow_hot, vddd 1.08 V          0           4.91      2.0e-05
+fast_cold, vddd 1.08 V         0           2.52      4.1e-06
+fast_hot, vddd 1.08 V          0           4.04      3.6e-04
+slow_hot, vdd 3.6 V            0           4.91      2.4e-05
+slow_cold, vdd 3.6 V           0           3.19      1.9e-08
+slow_hot, vddd 0.85 V          0           6.60      2.0e-05
 =============================  ==========  ========  ==========
 
 The last row shows the margin below the lowest logic supply.

@@ -42,7 +42,7 @@ fd-to-column coupling                   none extracted
 
 The photodiode is a bench model of a pinned diode and no part of the IP
 (``benches/photodiode.inc``). It holds its packet as a charge state with a
-well of cwell = 1.39 fF below its pinning level vpin = 1.0 V and 1 aF of
+well of cwell = 1.15 fF below its pinning level vpin = 1.2 V and 1 aF of
 free capacitance above it, so an empty diode gives the transfer gate
 nothing to drain. It starts empty at power-up. Near 0 V at pd the gate's
 off barrier gives way, and a larger packet spills over the gate into fd,

@@ -33,3 +33,9 @@ CI runs.
 - Every other row holds: phase margins of 91.2 deg (pixel) and 79.4 deg
   (PGA) at worst, hold droop 0.38 mV, no level-shifter error, column room
   0.14 V at ff_lowv_hot, and 0.61 V of room to the PGA's clip at fs_cold.
+
+With the charge-state bench photodiode, vtg at 2.1 V and the ratio bench's
+rows restated (a lit row before the dark row and the packet's row alike),
+the crossed run reads a gain ratio of 19.2 to 25.4 and 0.59 V of room to
+the PGA's clip at fs_cold, and the idle pixel's load is unchanged at 3.22
+to 3.42 fF (signoff run of signoff/crossed.toml, clean-clone CI run).

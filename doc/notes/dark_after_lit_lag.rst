@@ -14,25 +14,30 @@ dark row.
 1. Results
 ----------
 
-The figures of "signoff sim signoff/channel.toml dark_after_lit --corner
-CORNER" (extracted core) are given in the following table. The limits are
-8 e- for the lag and the dark level, 50 mV and 20 mV for the dark outputs,
-and 2 % for the share.
+The figures of the clean-clone CI run (signoff run of
+signoff/channel.toml, the dark_after_lit bench at every corner, extracted
+core with the least source island and the pinning level at 1.2 V) are
+given in the following table. The limits are 8 e- for the lag and the dark
+level, 50 mV and 20 mV for the dark outputs, and 2 % for the share.
 
 =========  ========  ========  ==========  ===========  =========  =========  ========
 Corner     Lag       Dark      Dark high   Dark unity   Share 1    Share 3    Free C
            (e-)      (e-)      (mV)        (mV)         (%)        (%)        (fF)
 =========  ========  ========  ==========  ===========  =========  =========  ========
-typical    26.2      6.5       22.9        1.3          73.2       58.3       0.212
-slow_cold  20.6      5.1       17.1        1.5          76.6       63.7       0.200
-slow_hot   35.6      10.0      26.8        2.2          69.4       52.2       0.234
-fast_cold  19.0      4.9       18.8        -0.3         76.8       64.8       0.190
-fast_hot   33.4      9.5       34.5        1.2          70.1       53.9       0.227
+typical    17.8      4.7       16.4        1.1          77.8       66.9       0.146
+slow_cold  13.9      3.7       12.4        0.5          80.5       71.2       0.137
+slow_hot   25.3      7.8       21.0        1.9          74.4       61.3       0.169
+fast_cold  12.4      3.4       13.3        1.2          80.8       72.4       0.127
+fast_hot   23.1      7.2       26.5        0.8          75.5       63.5       0.160
 =========  ========  ========  ==========  ===========  =========  =========  ========
 
-The dark outputs meet the channel bench's limits at every corner. The
-dark level misses 8 e- at the hot corners, and the lag and the share miss
-at every corner. C_FD from the test charge is 2.25 to 2.42 fF.
+The dark level and the dark outputs meet their limits at every corner, the
+dark level with 0.2 e- to spare at slow_hot. The lag and the share miss at
+every corner. C_FD from the test charge is 2.24 to 2.42 fF. The first runs
+of the bench, on the earlier island of about 0.35 fF with the pinning
+level at 1.0 V, read a lag of 19.0 to 35.6 e-, a dark level of 4.9 to
+10.0 e- (missed at both hot corners) and a share after three dark rows of
+52 to 65 %.
 
 2. Mechanism
 ------------
@@ -51,7 +56,9 @@ dark rows) and C s as lag_slope_e (fitted over the same rows), and free C
 is their ratio. It is an estimate of the island's effect rather than the
 sum of its capacitors (section 3). The 200 e- packets lose more than
 C s ln(k + 1) alone predicts, 54 e- and 83 e- at typical against 22 e- and
-45 e-.
+45 e- on the earlier island. Part of the rest is the island's 15 aF to fd:
+fd's reset after a lit row lifts it by about 0.6 V and takes charge out of
+pd (the note on fd's reset drawing charge out of pd).
 
 The lag also depends on the lit row. At typical the first dark row moves
 26.2 e- after 3,000 e-, 15.7 to 17.9 e- after 6,000 e- (ratio bench) and
@@ -61,7 +68,8 @@ The lag also depends on the lit row. At typical the first dark row moves
 3. What the island must reach
 -----------------------------
 
-Two scratch copies of the extracted core took capacitance off pd: first
+These runs were made on the earlier island, before the least one was
+drawn. Two scratch copies of the extracted core took capacitance off pd: first
 the extracted wiring on pd (60 aF to tx, 45 aF to vss, 18 aF to fd and
 11 aF to the tail), then also the gate's source junction (area and
 perimeter set near zero, which leaves the gate's own overlap). The results
@@ -89,7 +97,9 @@ share after three dark rows is 86 to 88 %, so no drawn gate reaches the 2 %
 share with this bench photodiode.
 A pinned diode has no free node: its transfer gate meets the diode's
 potential well and not a source diffusion, which the kit's PCells cannot
-draw. The dark level meets 8 e- at both corners once the wiring is off pd.
+draw. The dark level met 8 e- at both corners once the wiring was off pd,
+and the least island drawn since (61 aF of wiring left) meets it with
+0.2 e- to spare at slow_hot.
 
 4. Attempts
 -----------
@@ -99,5 +109,8 @@ of the dark rows after lit rows): 500 ns edges on the transfer pulse, vtg at
 1.9 V, and a second transfer pulse in the idle phase. Edges and vtg moved
 nothing by more than 0.5 e-. The idle pulse halved the lag and met the
 dark level, but a 200 e- packet after three dark rows then kept only 35 to
-41 %, so it was not kept. The lag row stays unmet with these three records,
-and the share and the dark level wait on the transfer gate's source island.
+41 %, so it was not kept. Each attempt was run again on the least island
+at typical and slow_hot, with the same outcome (the idle pulse: lag 11.3
+and 15.6 e-, share after three dark rows 57 and 49 %). The lag and share
+rows stay unmet with these three records as out of reach for any drawn
+0.30 um gate.

@@ -44,22 +44,25 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 
 | Row | Limit | Figure (worst corner) | Source | Met |
 |---|---|---|---|---|
-| Gain ratio, 200 e-, dark subtracted | at least 10 | 18.9 (slow_hot), 27.4 at best | extracted core | yes |
-| Gain ratio on the core alone (core.toml) | at least 10 | 18.9 (slow_hot) | extracted core | yes |
-| Unity swing at fd, slow_cold | at least 0.7 V | 0.718 V | extracted core | yes |
+| Gain ratio, 200 e-, dark subtracted | at least 10 | 19.8 (slow_hot), 27.9 at best, with 129 to 141 e- of the packet on fd | extracted core | yes |
+| Gain ratio on the core alone (core.toml) | at least 10 | 19.8 (slow_hot) | extracted core | yes |
+| Unity swing at fd, slow_cold | at least 0.7 V | 0.725 V | extracted core | yes |
 | Unity linearity, slow_cold | at most 1 %FS | 0.078 %FS | extracted core | yes |
-| Settling of the held samples, slow_hot | at most 0.5 % | 0.24 % | extracted core | yes |
+| Settling of the held samples, slow_hot | at most 0.5 % | 0.23 % | extracted core | yes |
 | High-range dark output, mismatch sigma at fd | at most 0.5 mV | 0.0020 mV (30 samples) | extracted core | yes |
-| High-range gain, mismatch sigma/mean | at most 0.08 | 0.0069 (30 samples) | extracted core | yes |
-| High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.59 at best | extracted core | yes |
-| High-range noise, stretch | at most 1.5 e- rms | 1.59 e- (fast_cold) at best | extracted core | no (stretch) |
-| Power per column, typical | at most 260 uW | 187 uW | extracted core | yes |
+| High-range gain, mismatch sigma/mean | at most 0.08 | 0.0062 (30 samples) | extracted core | yes |
+| High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.58 at best | extracted core | yes |
+| High-range noise, stretch | at most 1.5 e- rms | 1.58 e- (fast_cold) at best | extracted core | no (stretch) |
+| Power per column, typical | at most 260 uW | 187.5 uW | extracted core | yes |
 | Channel read errors, typical | 0 | 0 | extracted core, sequencer acting | yes |
 | Channel read errors, every corner and logic supply | 0 | 0 (10 runs) | extracted core, sequencer acting | yes |
 | Pixel OTA phase margin, unity gain | at least 60 deg | 91.2 deg (fast_cold) | extracted pixel | yes |
 | PGA phase margin, worse phase | at least 60 deg | 78.4 deg (fast_hot) | schematic PGA | yes |
-| Model against transistors, high range, 200 e- | at most 3 % | 0.34 % (fast_cold) | model and extracted core | yes |
-| Dynamic range, stretch | at least 72 dB | 71.2 dB (slow_hot), 74.8 at best | model | no (stretch) |
+| Model against transistors, high range, 200 e- | at most 3 % | 2.56 % (slow_cold), with 139 to 150 e- on fd | model, block runs and extracted core | yes |
+| Dynamic range, stretch | at least 72 dB | 73.1 dB (slow_hot), 77.1 at best | model and extracted core | yes (stretch) |
+| Pixel open-loop gain A, from a test charge | 20 to 40 | 21.5 (slow_hot) to 26.1 | extracted core | yes |
+| A over the open-loop C_FD | at most 14 /fF | 11.2 /fF (fast_cold) | extracted core | yes |
+| PGA closed-loop gain, PGA alone | 1.96 to 2.04 | 1.9923 to 1.9926 | schematic PGA, extracted core | yes |
 | Sequencer bench errors around the model | 0 | 0 | RTL, Icarus | yes |
 | Unknown sequencer outputs after reset | 0 | 0 | RTL, Icarus | yes |
 | Routed sequencer, worst setup slack | at least 0 ns | 77.5 ns (slow Liberty) | stock OpenROAD flow | yes |
@@ -67,19 +70,27 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | Derate in the flow's timing | at least 5 % | 5 % | stock OpenROAD flow | yes |
 | Routing and DRC violations | 0 | 0 | stock OpenROAD flow | yes |
 | Column at the end of the high reset | 1.6 V to vdda - 0.4 V | 2.44 to 2.49 V, 0.15 V of room (slow_cold) | extracted core | yes |
-| Room from 200 e- to the PGA clip | at least 0 V | 0.60 V (slow_cold) | extracted core | yes |
-| Range outputs of 200 e-, high and unity | positive | 351 mV and 18.6 mV (slow_hot) | extracted core | yes |
+| Room from 200 e- to the PGA clip | at least 0 V | 0.59 V (slow_cold, 140 e- on fd) | extracted core | yes |
+| Range outputs of 200 e-, high and unity | positive | 370 mV and 18.7 mV (slow_hot, 129 e- on fd) | extracted core | yes |
 | fd-to-column coupling, (A - 1) Cc / C_FD, cold corners | at most 5 % | 0 (no coupling extracted) | extracted core | yes |
-| Open-loop column tau, slow_hot | at most 1.2 us | 1.02 us | extracted core | yes |
+| Open-loop column tau, slow_hot | at most 1.2 us | 1.01 us | extracted core | yes |
 | Hold droop over 30 us, fast_hot | at most 1 mV | 0.43 mV | extracted hold bank | yes |
 | Current of an idle pixel into a 1.5 V column | at most 0.01 uA | 1.3e-4 uA (fast_hot) | extracted pixel | yes |
 | Level shifter output errors, 1.08 and 1.32 V logic | 0 | 0 (10 runs) | schematic | yes |
-| Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | extracted pixel | no, three attempts |
-| fd leakage in a dark row, fast_hot | at most 10 fA | 25.8 fA | extracted pixel | no, three attempts |
-| Dark row after four unity full scales | 0 misses | 2 misses | extracted core | no, three attempts |
-| Transfer of 0 to 8,000 e- after priming | within 2 % | 72 to 82 % | extracted pixel | no, out of reach |
+| Dark row after four unity full scales | 0 misses | 0 (31 mV high at fast_hot) | extracted core | yes |
+| Sixth dark row after a lit row, charge on fd | -8 to 8 e- | 7.8 e- (slow_hot) | extracted core | yes |
+| Sixth dark row after a lit row, dark checks | 0 misses | 0 (26.5 mV high at fast_hot) | extracted core | yes |
+| Empty bench photodiode's drain in a dark row | at most 0.5 e- | DARKDRAIN | bench photodiode, schematic gate | yes |
+| Bench photodiode's full well | at least 8,000 e- | FULLWELL | bench photodiode, schematic gate | yes |
+| Transfer gate's channel below fd at the unity full scale | at least 0 V | MARGINFD | schematic gate | yes |
+| Transfer gate's channel above the pinning level | at least 0 V | MARGINPIN | schematic gate | yes |
+| First dark row after a lit row (lag) | -8 to 8 e- | 25.3 e- (slow_hot), 12.4 at best | extracted core | no, out of reach |
+| 200 e- after one and three dark rows, against a test charge | within 2 % | 38.7 % short (slow_hot), 27.6 at best | extracted core | no, out of reach |
+| Transfer of 0 to 8,000 e- after dark and bright rows, on fd | within 2 % | 36.0 % (fast_hot), 32.7 at best | extracted pixel | no, out of reach |
+| Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | extracted pixel | no, out of reach |
+| fd leakage in a dark row, fast_hot | at most 10 fA | 24.4 fA | extracted pixel | no |
 
-DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, with a gain ratio of 19.1 to 24.7 (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of -11.7 to 4.6 mV and a unity dark output under 0.8 mV over its eleven runs, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
+DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, with a gain ratio of 19.2 to 25.4 (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of -5.6 to 3.4 mV and a unity dark output within 0.6 mV over its eleven runs, its dark row being the first after power-up, and a 1,250 e- packet clips the high range at 1.27 to 1.84 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
 
 The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The ratio, linearity, settling, mismatch, noise, model and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
 

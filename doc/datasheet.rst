@@ -296,10 +296,10 @@ row carries part of the difference, ``doc/notes/model_unity_transfer.rst``).
 Scaled to the compared row's own charge, the model's output lies within
 0.6 % of the transistors' at every corner (model bench runs at the five
 corners on the earlier, larger source island). A 200 e-
-packet after a lit row and two dark rows lands on fd at 0.68 to 0.75 of
-itself, because it first refills what the dark rows drained from the
-transfer gate's source island, and the model takes that share from the
-transfer run as it is.
+packet after a lit row and two dark rows puts 0.62 to 0.71 of itself on fd
+above a dark row's charge, because it first refills what the dark rows
+drained from the transfer gate's source island, and the model takes that
+share from the transfer run as it is.
 
 The PGA's gain in the model is the gain of the PGA run, so a slip in C1 or
 C2 no longer shows as a disagreement. It is held instead by its own row
@@ -353,7 +353,7 @@ carry three recorded attempts on the extracted netlist (``doc/attempts``).
 - A 200 e- packet after one and after three dark rows lands at 74 to 81 %
   and 61 to 72 % of a known charge on fd, against 2 %, because it first
   refills what the dark rows drained from the same island.
-- The transfer bench's worst error is 32.7 to 36.0 % against 2 %, set by
+- The transfer bench's worst error is 32.8 to 36.0 % against 2 %, set by
   its 200 e- packets after dark rows; 2,000 and 8,000 e- move within
   0.4 %.
 - An unselected pixel loads the column with 3.22 to 3.40 fF against 3 fF,

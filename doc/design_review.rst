@@ -344,7 +344,7 @@ Each fix is in the landed files.
        at fast_hot, so the row after an overload moved 290 to 810 e-.
      - major
      - vtg at 2.1 V. The channel lies 0.05 to 0.39 V below fd at the
-       unity full scale and 0.37 to 0.70 V above the pinning level.
+       unity full scale and 0.16 to 0.50 V above the pinning level of 1.2 V.
      - tg_channel bench (tg_margin_fd and tg_margin_pin rows), overload
        bench at every corner (overload_recovery row, now met).
    * - 26

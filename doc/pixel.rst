@@ -60,30 +60,32 @@ pd level at which the gate at vtg, with its drain at 2.45 V, still carries
 0.7 V) and above vpin, which sets vtg.
 
 The figures at the five corners are given in the following table. The
-photodiode and channel figures come from ``signoff sim signoff/channel.toml
-photodiode`` and ``tg_channel`` on the gate as drawn (one kit device with
-the drawn source junction), the island from ``extracted_pixel`` on the
-extracted core, and the moved charges from ``transfer`` on the extracted
-pixel, each with ``--corner`` set to the column's corner.
+photodiode, channel-potential and transfer figures come from the
+clean-clone CI run (signoff run of signoff/channel.toml): ``photodiode``
+and ``tg_channel`` on the gate as drawn (one kit device with the drawn
+source junction), and ``transfer`` on the extracted pixel. The island's
+figures come from ``extracted_pixel`` on the extracted core, in the CI run
+at the two cold corners and in ``signoff sim signoff/channel.toml
+extracted_pixel --corner CORNER`` runs at the other three.
 
 ==========================================  =======  =========  ========  =========  ========
 Figure                                      typical  slow_cold  slow_hot  fast_cold  fast_hot
 ==========================================  =======  =========  ========  =========  ========
-Full well (e-)                              9,903    11,395     9,210     10,335     8,172
+Full well (e-)                              9,598    10,839     9,017     9,961      8,158
 Empty diode's drain, dark row (e-)          0.12     0.10       0.15      0.10       0.15
-Lag of the gate alone, 1st dark row (e-)    23.7     19.2       30.9      18.3       29.2
+Lag of the gate alone, 1st dark row (e-)    23.7     19.3       31.0      18.3       29.3
 Channel potential at vtg (V)                1.52     1.36       1.56      1.51       1.70
 Margin below fd at 1.75 V (V)               0.23     0.39       0.19      0.24       0.05
-Margin above vpin (V)                       0.52     0.36       0.56      0.51       0.70
+Margin above vpin (V)                       0.32     0.16       0.36      0.31       0.50
 Island junction (fF)                        0.088    0.094      0.096     0.080      0.082
 Island overlap of the gate (fF)             0.104    0.103      0.103     0.106      0.105
 Island wiring (fF)                          0.061    0.061      0.061     0.061      0.061
 Island total (fF)                           0.253    0.258      0.260     0.247      0.248
-200 e- after two dark rows (e-)             128.8    134.2      127.0     133.7      124.3
-200 e- after a bright row (e-)              139.2    138.9      144.4     137.2      139.8
-2,000 e- (e-)                               2,000    2,001      1,996     2,001      1,994
-8,000 e- (e-)                               7,981    7,984      7,995     7,983      7,970
-Worst transfer error (%)                    35.6     32.9       36.5      33.1       37.8
+200 e- after two dark rows (e-)             130.0    129.8      128.5     134.4      128.1
+200 e- after a bright row (e-)              138.6    132.1      144.3     136.0      142.2
+2,000 e- (e-)                               1,995    2,014      1,995     1,998      1,994
+8,000 e- (e-)                               7,969    7,977      7,987     7,971      7,966
+Worst transfer error (%)                    35.0     35.1       35.8      32.8       36.0
 ==========================================  =======  =========  ========  =========  ========
 
 The small packets miss the transfer row's 2 % by the island's lag, and by

@@ -68,3 +68,38 @@ def test_row_without_figure_fails():
     row = {"name": "power", "figure": "power.power_uw", "max": 260, "unit": "uW"}
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.table_lines([row], values)
+
+
+# ----------------------------------------------------------------------------
+# Rows with two limits, and rows not built yet
+# ----------------------------------------------------------------------------
+
+GAIN = {"name": "pixel_open_loop_gain", "figure": "model.gain_open", "min": 20, "max": 40}
+
+
+@pytest.mark.parametrize("values", [[21.5, 38.0], [38.0, 21.5]])
+def test_worst_under_two_limits_is_the_nearest_to_either(values):
+    assert datasheet_table.worst(GAIN, values) == 21.5
+    assert datasheet_table.margin(GAIN, 21.5) == pytest.approx(1.5)
+    assert datasheet_table.margin(GAIN, 39.0) == pytest.approx(1.0)
+
+
+def test_unbuilt_rows_from_pending():
+    unbuilt = datasheet_table.read_unbuilt(os.path.join(CASES, "pending"), "channel")
+    assert unbuilt == {"adc_function_typical"}
+    unbuilt = datasheet_table.read_unbuilt(os.path.join(CASES, "pending"), "crossed")
+    assert unbuilt == {"idle_pixel_load"}
+
+
+def test_pending_row_without_reason_fails():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_unbuilt(os.path.join(CASES, "pending_garbled"), "channel")
+
+
+def test_unbuilt_row_prints_not_built():
+    row = {"name": "adc_function_typical", "figure": "adc.code_errors", "max": 0,
+           "unit": "count"}
+    lines = datasheet_table.table_lines([row], {}, {"adc_function_typical"})
+    assert "     - not built yet" in lines
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.table_lines([row], {}, {"transfer"})

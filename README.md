@@ -80,13 +80,13 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | Dark row after four unity full scales | 0 misses | 0 (31 mV high at fast_hot) | extracted core | yes |
 | Sixth dark row after a lit row, charge on fd | -8 to 8 e- | 7.8 e- (slow_hot) | extracted core | yes |
 | Sixth dark row after a lit row, dark checks | 0 misses | 0 (26.5 mV high at fast_hot) | extracted core | yes |
-| Empty bench photodiode's drain in a dark row | at most 0.5 e- | DARKDRAIN | bench photodiode, schematic gate | yes |
-| Bench photodiode's full well | at least 8,000 e- | FULLWELL | bench photodiode, schematic gate | yes |
-| Transfer gate's channel below fd at the unity full scale | at least 0 V | MARGINFD | schematic gate | yes |
-| Transfer gate's channel above the pinning level | at least 0 V | MARGINPIN | schematic gate | yes |
+| Empty bench photodiode's drain in a dark row | at most 0.5 e- | 0.15 e- (slow_hot) | bench photodiode, schematic gate | yes |
+| Bench photodiode's full well | at least 8,000 e- | 8,158 e- (fast_hot), 10,839 at most | bench photodiode, schematic gate | yes |
+| Transfer gate's channel below fd at the unity full scale | at least 0 V | 0.048 V (fast_hot) | schematic gate | yes |
+| Transfer gate's channel above the pinning level | at least 0 V | 0.165 V (slow_cold) | schematic gate | yes |
 | First dark row after a lit row (lag) | -8 to 8 e- | 25.3 e- (slow_hot), 12.4 at best | extracted core | no, out of reach |
 | 200 e- after one and three dark rows, against a test charge | within 2 % | 38.7 % short (slow_hot), 27.6 at best | extracted core | no, out of reach |
-| Transfer of 0 to 8,000 e- after dark and bright rows, on fd | within 2 % | 36.0 % (fast_hot), 32.7 at best | extracted pixel | no, out of reach |
+| Transfer of 0 to 8,000 e- after dark and bright rows, on fd | within 2 % | 36.0 % (fast_hot), 32.8 at best | extracted pixel | no, out of reach |
 | Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | extracted pixel | no, out of reach |
 | fd leakage in a dark row, fast_hot | at most 10 fA | 24.4 fA | extracted pixel | no |
 

@@ -15,8 +15,8 @@ source island leaves after a lit row (see the note on lag after lit rows),
 and the edges do not change the drain time that sets it.
 
 Since then the transfer gate's source island was drawn at its least (about
-0.25 fF on pd, from about 0.35 fF) and the bench photodiode's full well was
-raised to 1.39 fF, and the landed bench meets the row at every corner: 3.5
-to 29.6 mV high and -0.7 to 2.6 mV unity ("signoff sim
-signoff/channel.toml overload --corner CORNER", five corners, extracted
-core). This record is kept as history.
+0.25 fF on pd, from about 0.35 fF), and the bench photodiode's pinning
+level went to 1.2 V with a well of 1.15 fF (8,160 e- at fast_hot). The
+landed bench meets the row at every corner: 4.2 to 31.2 mV high and -0.2
+to 2.5 mV unity (clean-clone CI run, signoff run of signoff/channel.toml,
+extracted core). This record is kept as history.

@@ -18,3 +18,7 @@ island to 35.6 %. A 200 e- packet after two dark rows moved 122.1 e- before
 and 128.8 e- after, and one after a bright row 130.6 e- and 139.2 e-. At the
 five corners the drawn island reads 32.9 % (slow_cold) to 37.8 %
 (fast_hot).
+
+These runs had the bench photodiode's pinning level at 1.0 V and its well at
+1.39 fF. With the landed 1.2 V and 1.15 fF, the same island reads 32.8 %
+(fast_cold) to 36.0 % (fast_hot) in the clean-clone CI run.

@@ -42,3 +42,7 @@ a sixth of the gate's own overlap, so no drawable transfer gate reaches it.
 The best figure is 27.3 to 32.6 % over the corners (attempt 3), and the
 landed gate reads 32.9 to 37.8 %. Packets of 2,000 e- and 8,000 e- move
 within 0.4 % at every corner.
+
+These runs had the pinning level at 1.0 V. At the landed 1.2 V the 0.60 um
+gate's channel would lie only about 0.12 V above the pinning level at
+slow_cold, a further reason the 0.45 um gate stays.

@@ -355,7 +355,7 @@ carry three recorded attempts on the extracted netlist (``doc/attempts``).
   refills what the dark rows drained from the same island.
 - The transfer bench's worst error is 32.8 to 36.0 % against 2 %, set by
   its 200 e- packets after dark rows; 2,000 and 8,000 e- move within
-  0.4 %.
+  0.7 %.
 - An unselected pixel loads the column with 3.22 to 3.40 fF against 3 fF,
   set by the drawable 0.3 um switches and their wiring.
 - fd leaks 24.4 fA at fast_hot against 10 fA, set by the drain junctions

@@ -139,14 +139,8 @@ def ramp_limit(inputs, outputs, fit_span=FIT_SPAN_V, linear_pct=LINEAR_PCT):
     inside = [k for k, value in enumerate(excursion) if fit_span[0] <= value <= fit_span[1]]
     if len(inside) < 3:
         raise measure.MeasureError("too few ramp samples in the fitted span")
-    xs = [inputs[k] for k in inside]
-    ys = [outputs[k] for k in inside]
-    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
-    sxx = sum((x - mean_x) ** 2 for x in xs)
-    if sxx == 0:
-        raise measure.MeasureError("the ramp does not move")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
-    offset = mean_y - slope * mean_x
+    slope, offset = measure.straight_line([inputs[k] for k in inside],
+                                          [outputs[k] for k in inside])
     origin = offset + slope * start
     previous = None
     for k in range(inside[-1], len(inputs)):

@@ -94,7 +94,7 @@ DRC and LVS of core and of each of its four blocks are clean (signoff run of sig
 
 The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The ratio, linearity, settling, mismatch, noise, model and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
 
-The bench photodiode is a charge-state model of a pinned diode, defined in benches/photodiode.inc and no part of the IP. It starts empty at its pinning level of 1.2 V, holds 8,160 to 10,840 e- below it, and keeps 1 aF above it, so an empty diode gives the transfer gate nothing to drain. The transfer gate's own source island on pd (its junction, overlap and wiring, about 0.25 fF extracted) belongs to the pixel and is drawn as small as the kit allows. Every transfer drains that island a little further along the gate's subthreshold curve, so the first dark row after a lit row carries the island's lag, and a small packet after dark rows first refills what they drained. The dark_after_lit bench judges the dark level in the sixth dark row after a lit row and prints the lag and the share of a 200 e- packet after one and three dark rows against a known charge on fd (doc/notes/dark_after_lit_lag.rst). The channel bench reads its own dark row first, at power-up. Rows not met are listed in signoff/pending, which CI prints, each with the term that sets its figure.
+The bench photodiode is a charge-state model of a pinned diode, defined in benches/photodiode.inc and no part of the IP. It starts empty at its pinning level of 1.2 V, holds 8,158 to 10,839 e- below it (photodiode bench at the five corners, clean-clone CI run), and keeps 1 aF above it, so an empty diode gives the transfer gate nothing to drain. The transfer gate's own source island on pd (its junction, overlap and wiring, 0.247 to 0.258 fF at the cold corners, extracted_pixel bench of the same CI run on the extracted core) belongs to the pixel and is drawn as small as the kit allows. Every transfer drains that island a little further along the gate's subthreshold curve, so the first dark row after a lit row carries the island's lag, and a small packet after dark rows first refills what they drained. The dark_after_lit bench judges the dark level in the sixth dark row after a lit row and prints the lag and the share of a 200 e- packet after one and three dark rows against a known charge on fd (doc/notes/dark_after_lit_lag.rst). The channel bench reads its own dark row first, at power-up. Rows not met are listed in signoff/pending, which CI prints, each with the term that sets its figure.
 
 Five faults are planted, each as a patch on a copy of the project: the PGA without its Miller capacitor (caught by the PGA phase margin), C1 of the PGA drawn as one unit in schematic and layout (caught by the PGA's measured gain, which the model takes), the pixel's input pair drawn 0.6 um wide in schematic and layout (caught by the model's open-loop gain A), the column line run over fd in the layout (caught by the pixel coupling row), and the transfer gate opened one clock before the high reference is held (caught by the sequencer's bench).
 

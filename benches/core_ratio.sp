@@ -1,20 +1,30 @@
 * ============================================================================
-* core_ratio.sp   gain ratio of the core alone, switches from the testbench
+* core_ratio.sp   gain ratio of the core after three row histories
 * ============================================================================
 
-* rows: lit, dark, dark, lit, dark, 200 e-. The dark row 2 and the packet's
-* row 5 are both the second row after a lit row, so the dark row that is
-* subtracted carries the same lag as the packet's row. Row 1 carries known
-* test charges on fd, one with the loop open at 6 us and one in unity gain
-* at 22 us, which give C_FD of each range as charge over step.
+* rows after the power-up flush:
+*   0 dark     1 dark     2 200 e-   3 lit      4 dark
+*   5 dark     6 lit      7 dark     8 200 e-
+* Row 2 reads a packet after power-up and two dark rows, row 8 a packet
+* after lit rows. The second pair of runs stands for a lit row followed by
+* long darkness: its lit packet arrives while the power-up flush holds the
+* transfer gate on with fd in reset, and the gate stays on for 400 us, the
+* transfer time of about 200 dark rows. Its row 0 is dark and row 1 holds
+* the packet. Every packet is read against the same rows without it (runs
+* ref and dref). Row 1 of run pkt carries known test charges on fd, one
+* with the loop open at 6 us and one in unity gain at 22 us, which give
+* C_FD of each range as charge over step.
 .param tclk  = 100n
 .param trow  = {400*tclk}
-.param q0 = 6000  q1 = 0  q2 = 0  q3 = 6000
-.param q4 = 0     q5 = 200  q6 = 0  q7 = 0
+.param qlit  = 6000
+.param q0 = 0  q1 = 0       q2 = 200  q3 = {qlit}
+.param q4 = 0  q5 = 0       q6 = {qlit}  q7 = 0
 .param qtest = 200
 .param itest = {qtest*1.602177e-19/100n}
 
 .include $ROOT/benches/core_rig.inc
+
+.param q8 = 200
 
 * test charges, 100 ns each
 .param topen  = {tstart+1*trow+6u}
@@ -24,9 +34,14 @@ itest xcore.xpix.fd 0 pwl(0 0 {topen} 0 {topen+5n} {itest} {topen+105n} {itest}
 
 .control
 set num_threads=1
-tran 20n 244u 0 200n
-let rows = 6
-set run = row
+
+* ----------------------------------------------------------------------------
+* After power-up and after lit rows
+* ----------------------------------------------------------------------------
+
+tran 20n 401u 0 200n
+let rows = 9
+set run = pkt
 .include $ROOT/benches/rows.inc
 
 * fd steps of the test charges
@@ -45,5 +60,40 @@ let stepunity = vuna - vunb
 echo test_charge_e = 200
 echo test_step_open_v = $&stepopen
 echo test_step_unity_v = $&stepunity
+destroy all
+
+alterparam q2=0
+alterparam q8=0
+reset
+tran 20n 401u 0 200n
+let rows = 9
+set run = ref
+.include $ROOT/benches/rows.inc
+destroy all
+
+* ----------------------------------------------------------------------------
+* After a lit row and long darkness
+* ----------------------------------------------------------------------------
+
+alterparam tflush=400u
+alterparam qtest=0
+alterparam qflush=6000
+alterparam q1=200
+alterparam q2=0
+alterparam q3=0
+alterparam q6=0
+reset
+tran 20n 481u 0 200n
+let rows = 2
+set run = dpkt
+.include $ROOT/benches/rows.inc
+destroy all
+
+alterparam q1=0
+reset
+tran 20n 481u 0 200n
+let rows = 2
+set run = dref
+.include $ROOT/benches/rows.inc
 .endc
 .end

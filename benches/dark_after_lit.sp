@@ -29,7 +29,7 @@ itest xcore.xpix.fd 0 pwl(0 0 {ttest} 0 {ttest+5n} {itest} {ttest+105n} {itest}
 
 .control
 set num_threads=1
-tran 20n 604u 0 200n
+tran 20n 644u 0 200n
 let rows = 15
 set run = row
 .include $ROOT/benches/rows.inc

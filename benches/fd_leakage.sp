@@ -2,7 +2,7 @@
 * fd_leakage.sp   floating diffusion leakage in the held high-range state
 * ============================================================================
 
-.param vrst=2.45 vtg=2.1 vpin=1.2
+.param vrst=2.45 vtg=2.1
 .option gmin=1e-18
 
 .include $ROOT/benches/photodiode.inc

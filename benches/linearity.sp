@@ -12,7 +12,7 @@
 
 .control
 set num_threads=1
-tran 20n 324u 0 200n
+tran 20n 364u 0 200n
 let rows = 8
 set run = row
 .include $ROOT/benches/rows.inc

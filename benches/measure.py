@@ -313,32 +313,52 @@ def fd_capacitance(text, ranges=("open",)):
     return capacitance
 
 
-def ratio_figures(text, vdda, dark_row=2, signal_row=5, packet_e=200):
-    """Gain ratio and the levels that bound it: the column at the end of
-    the high reset, the room from the packet's high sample up to the PGA's
-    output clip at vdda - 0.2 V, the fd capacitance of each range from the
-    test charges, and the charge of the packet that landed on fd, dark row
-    subtracted."""
-    rows = row_figures(text, "row", [dark_row, signal_row])
-    dark, signal = rows[dark_row], rows[signal_row]
+# packet row of each history in core_ratio.sp, with its run and the run
+# that holds the same rows without the packet
+RATIO_HISTORIES = {"power_up": ("pkt", "ref", 2),
+                   "lit":      ("pkt", "ref", 8),
+                   "darkness": ("dpkt", "dref", 1)}
+
+
+def ratio_figures(text, vdda, histories=RATIO_HISTORIES, packet_e=200):
+    """Gain ratio of a packet after each row history, read against the same
+    rows without it, and the worst of them, with the charge of each packet
+    that landed on fd. Beside them are the column at the end of the high
+    reset, the room from the packet's high sample up to the PGA's output
+    clip at vdda - 0.2 V and the fd capacitance of each range from the test
+    charges. A history whose packet moved fd by less than the packet on
+    5 fF gives no ratio, and then the worst ratio is not printed either;
+    its reason is returned in the list of notes."""
     capacitance = fd_capacitance(text, ("open", "unity"))
-    column = min(dark["column"], signal["column"])
-    headroom = vdda - 0.4 - max(dark["column"], signal["column"])
-    step = signal["transfer"] - dark["transfer"]
-    # a packet that stayed in the photodiode leaves a ratio of two noises
-    if step < packet_e * ELECTRON_CHARGE / 5e-15:
-        raise MeasureError(f"the packet moved fd by {step:.4g} V, less than on 5 fF")
-    return {"gain_ratio": gain_ratio(dark["high"], signal["high"],
-                                     dark["unity"], signal["unity"]),
-            "high_packet_mv": 1000 * (signal["high"] - dark["high"]),
-            "unity_packet_mv": 1000 * (signal["unity"] - dark["unity"]),
-            "high_clip_margin_v": vdda - 0.2 - signal["samples"]["hs"],
-            "moved_e": step * capacitance["open"] / ELECTRON_CHARGE,
-            "dark_moved_e": dark["transfer"] * capacitance["open"] / ELECTRON_CHARGE,
-            "fd_cap_high_ff": 1e15 * capacitance["open"],
-            "fd_cap_unity_ff": 1e15 * capacitance["unity"],
-            "col_reset_v": column,
-            "col_headroom_v": headroom}
+    figures, notes = {}, []
+    columns, ratios, highs, unities, margins = [], [], [], [], []
+    for name, (run, reference, row) in histories.items():
+        signal = row_figures(text, run, [row])[row]
+        dark = row_figures(text, reference, [row])[row]
+        step = signal["transfer"] - dark["transfer"]
+        figures[f"moved_e_{name}"] = step * capacitance["open"] / ELECTRON_CHARGE
+        highs.append(1000 * (signal["high"] - dark["high"]))
+        unities.append(1000 * (signal["unity"] - dark["unity"]))
+        margins.append(vdda - 0.2 - signal["samples"]["hs"])
+        columns += [signal["column"], dark["column"]]
+        # a packet that stayed in the photodiode leaves a ratio of two noises
+        if step < packet_e * ELECTRON_CHARGE / 5e-15:
+            notes.append(f"gain ratio not read after the {name} rows: "
+                         f"{figures[f'moved_e_{name}']:.4g} e- of the packet reached fd")
+            continue
+        ratio = gain_ratio(dark["high"], signal["high"], dark["unity"], signal["unity"])
+        figures[f"gain_ratio_{name}"] = ratio
+        ratios.append(ratio)
+    if not notes:
+        figures["gain_ratio"] = min(ratios)
+    figures.update({"high_packet_mv": min(highs),
+                    "unity_packet_mv": min(unities),
+                    "high_clip_margin_v": min(margins),
+                    "fd_cap_high_ff": 1e15 * capacitance["open"],
+                    "fd_cap_unity_ff": 1e15 * capacitance["unity"],
+                    "col_reset_v": min(columns),
+                    "col_headroom_v": vdda - 0.4 - max(columns)})
+    return figures, notes
 
 
 def lag_fit(moved):
@@ -507,7 +527,9 @@ def main(argv):
     elif bench == "dark_after_lit":
         figures = dark_after_lit_figures(text)
     elif bench == "ratio":
-        figures = ratio_figures(text, float(os.environ["SIGNOFF_VDD"]))
+        figures, notes = ratio_figures(text, float(os.environ["SIGNOFF_VDD"]))
+        for note in notes:
+            print(f"measure.py: {note}", file=sys.stderr)
     elif bench == "mismatch":
         figures = mismatch_figures(text)
     elif bench == "linearity":

@@ -2,8 +2,8 @@
 * mismatch.sp   high-range dark output and gain, one sample a run
 * ============================================================================
 
-* rows: dark, dark, lit, dark, dark, 200 e-. The dark row 1 is read at
-* power-up, before any packet, so it holds the offsets alone. The gain is
+* rows: dark, dark, lit, dark, dark, 200 e-. The dark row 1 is read after
+* the power-up reset, before any packet, so it holds the offsets alone. The gain is
 * the packet's output over its own fd step, which no earlier row moves.
 .param tclk = 100n
 .param trow = {400*tclk}
@@ -16,7 +16,7 @@
 * testbench and the step may grow to 200 ns between edges.
 .control
 set num_threads=1
-tran 20n 244u 0 200n
+tran 20n 284u 0 200n
 let rows = 6
 set run = row
 .include $ROOT/benches/rows.inc

@@ -29,7 +29,7 @@ itest xcore.xpix.fd 0 pwl(0 0
 
 .control
 set num_threads=1
-tran 20n 77.5u 0 200n
+tran 20n 117.5u 0 200n
 let rows = 2
 set run = row
 .include $ROOT/benches/rows.inc

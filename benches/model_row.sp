@@ -13,7 +13,7 @@
 
 .control
 set num_threads=1
-tran 20n 182.5u 0 200n
+tran 20n 222.5u 0 200n
 
 * held high samples and the open-loop fd step of the dark and packet rows
 foreach row 3 4

@@ -28,7 +28,7 @@ imeter xcore.xpix.fd 0 pwl(0 0 {tmeter} 0 {tmeter+5n} {qmeter*qe/100n}
 
 .control
 set num_threads=1
-tran 20n 176.5u 0 200n
+tran 20n 216.5u 0 200n
 
 * unity-gain fd step of each transfer, from before tx rises to 1.9 us after
 * it falls

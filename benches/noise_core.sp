@@ -5,8 +5,6 @@
 * benches/noise.py sets fd_level and inn_level to the transient's held state
 * of a dark row, just before its reference is held.
 
-.param vpin = 1.2
-
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/spice/core.spice
 

@@ -14,7 +14,7 @@
 
 .control
 set num_threads=1
-tran 20n 244u 0 200n
+tran 20n 284u 0 200n
 let rows = 6
 set run = row
 .include $ROOT/benches/rows.inc

@@ -12,7 +12,7 @@
 
 .control
 set num_threads=1
-tran 20n 164u 0 200n
+tran 20n 204u 0 200n
 let rows = 4
 set run = row
 .include $ROOT/benches/rows.inc

@@ -30,6 +30,8 @@
 * leaves nothing in the well. A deck that needs an operating point keeps
 * empty high.
 
+.param vpin = 1.2
+
 .subckt photodiode pd vss vpin empty
 .param cwell = 1.15f
 .param cfree = 1e-18

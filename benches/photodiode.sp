@@ -4,13 +4,13 @@
 
 .include $ROOT/benches/photodiode.inc
 
-.param vrst = 2.45 vtg = 2.1 vpin = 1.2
+.param vrst = 2.45 vtg = 2.1
 .param qe = 1.602e-19
 .param trow = 40u texp0 = 1u texp1 = 3.8u
 .param packet = 2000 flood = 30000
 
-* The element's charge is read to a tenth of an electron (16 uV on its
-* 1 fF integrator), so the tolerances are tighter than the channel's.
+* The element's charge is read to a tenth of an electron (16 uV of its
+* state), so the tolerances are tighter than the channel's.
 .option reltol=1e-5 abstol=1e-14 chgtol=1e-19 gmin=1e-15
 
 * ----------------------------------------------------------------------------
@@ -40,8 +40,8 @@ xpd     pd      0       vpin    empty   photodiode
 vempty  empty   0       pwl(0 1 200n 1 205n 0)
 
 * exposure, rows 0 to 9
-* Row 0 primes the source island, which starts at the pinning level and is
-* lifted above the gate's channel by the gate's own edge. Row 1 is dark,
+* Row 0's transfer drains the source island from the pinning level, as the
+* sequencer's reset does in the channel. Row 1 is dark,
 * row 2 holds a known packet, rows 3 to 7 are dark, row 8 floods the well
 * with several full wells while tx is low, and row 9 is dark.
 .param ipacket = {packet*qe/(texp1-texp0)}

@@ -15,7 +15,7 @@
 
 .control
 set num_threads=1
-tran 20n 84u
+tran 20n 124u
 unlet tfirst tsecond
 meas tran tfirst  when v(sel)=1.5 rise=1
 meas tran tsecond when v(sel)=1.5 rise=2

@@ -13,9 +13,11 @@ vvddd  vddd   0 pwl(0 0 {tramp} {vddd})
 .include $ROOT/spice/channel.spice
 
 * clock, reset and start
+* Reset is held for tflush after power-up, through which the sequencer
+* holds tx on with fd in reset.
 vclk   clk_s   0 pulse(0 {vddd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk   clk_s   clk 1k
-vrstn  rstn_s  0 pwl(0 0 {2.2*tclk} 0 {2.2*tclk+2n} {vddd})
+vrstn  rstn_s  0 pwl(0 0 {tflush+2.2*tclk} 0 {tflush+2.2*tclk+2n} {vddd})
 rrstn  rstn_s  rst_n 1k
 vstart start_s 0 pwl(0 0 {tramp} {vddd})
 rstart start_s start 1k

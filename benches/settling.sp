@@ -14,14 +14,15 @@
 
 .control
 set num_threads=1
-tran 20n 124u 0 200n
+tran 20n 164u 0 200n
 let rows = 3
 set run = row
 .include $ROOT/benches/rows.inc
 
-* open-loop column after the transfer of the high packet
+* open-loop column after the transfer of the high packet, the third fall of
+* tx after the power-up flush and row 0
 unlet ttx vcol01 vcol1 vcol2 vcolend
-meas tran ttx when v(tx)=1.35 fall=2 > /dev/null
+meas tran ttx when v(tx)=1.35 fall=3 > /dev/null
 let tcol01  = ttx + 0.1u
 let tcol1   = ttx + 1u
 let tcol2   = ttx + 2u

@@ -5,14 +5,17 @@
 * Each bench sets tclk, trow and the packets q0 to q7 (electrons, one a
 * row) before this file is included. Packets q8 to q15 are 0 unless a bench
 * sets them after the include, because the last .param of a name wins.
+* The rows start after the power-up reset of one row (tflush), through
+* which the sequencer holds tx on with fd in reset.
 
 .include $ROOT/benches/photodiode.inc
 
-.param tstart = {3*tclk}
+.param tflush = {400*tclk}
+.param qflush = 0
+.param tstart = {tflush+3*tclk}
 .param texp0  = {10*tclk}
 .param texp1  = {38*tclk}
 .param qe     = 1.602e-19
-.param vpin   = 1.2
 .param vtg    = 2.1
 .param tramp  = 100n
 .param q8 = 0   q9 = 0   q10 = 0  q11 = 0
@@ -47,11 +50,14 @@ xcol col 0 cap_cmim w=25.8u l=25.8u
 * Each packet arrives while fd is still held in reset, as an array row's
 * does, so what spills over the transfer gate from a full well is drained.
 * The bench photodiode is held empty at its pinning level until the
-* supplies are up.
+* supplies are up. qflush arrives during the power-up flush, while the
+* transfer gate is on and fd is in reset.
 vempty empty  0 pwl(0 1 {2*tramp} 1 {2*tramp+5n} 0)
 xpd pd 0 vpin empty photodiode
 ipd pd 0 pwl(
 + 0 0
++ {texp0} 0 {texp0+5n} {qflush*qe/(texp1-texp0)}
++ {texp1} {qflush*qe/(texp1-texp0)} {texp1+5n} 0
 + {tstart+0*trow+texp0} 0 {tstart+0*trow+texp0+5n} {q0*qe/(texp1-texp0)}
 + {tstart+0*trow+texp1} {q0*qe/(texp1-texp0)} {tstart+0*trow+texp1+5n} 0
 + {tstart+1*trow+texp0} 0 {tstart+1*trow+texp0+5n} {q1*qe/(texp1-texp0)}

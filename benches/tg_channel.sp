@@ -8,7 +8,9 @@
 * It must lie below fd at the unity full scale, fd released near 2.45 V and
 * 0.7 V down, and above the photodiode's pinning level.
 
-.param vrst = 2.45 vtg = 2.1 vpin = 1.2 swing = 0.7
+.include $ROOT/benches/photodiode.inc
+
+.param vrst = 2.45 vtg = 2.1 swing = 0.7
 .csparam vrst = {vrst}
 .csparam vpin = {vpin}
 .csparam swing = {swing}

@@ -254,41 +254,84 @@ def rows_case():
         return log.read()
 
 
-def test_ratio_from_rows():
-    # high 460 mV, unity 20.6 mV from the packet after the dark rows
-    figures = measure.ratio_figures(rows_case(), 3.3, 1, 3)
-    assert figures["gain_ratio"] == pytest.approx(0.460 / 0.0206, rel=1e-6)
-    assert figures["high_packet_mv"] == pytest.approx(460, rel=1e-6)
-    assert figures["unity_packet_mv"] == pytest.approx(20.6, rel=1e-6)
-    assert figures["col_reset_v"] == pytest.approx(2.36)
-    assert figures["col_headroom_v"] == pytest.approx(3.3 - 0.4 - 2.38)
-    # hs of the packet row at 2.18 V against the clip at 3.1 V
+def ratio_case():
+    with open(os.path.join(CASES, "ratio_run.log")) as log:
+        return log.read()
+
+
+# 200 e- test charge over 16 mV of fd with the loop open
+E_PER_MV = 200 / 16.0
+
+
+def test_ratio_worst_of_histories():
+    figures, notes = measure.ratio_figures(ratio_case(), 3.3)
+    assert notes == []
+    assert figures["gain_ratio_power_up"] == pytest.approx(0.390 / 0.019, rel=1e-6)
+    assert figures["gain_ratio_lit"] == pytest.approx(0.460 / 0.0206, rel=1e-6)
+    assert figures["gain_ratio_darkness"] == pytest.approx(0.295 / 0.0151, rel=1e-6)
+    assert figures["gain_ratio"] == pytest.approx(0.295 / 0.0151, rel=1e-6)
+    # each packet's fd step above the same row without it
+    assert figures["moved_e_power_up"] == pytest.approx(8.0 * E_PER_MV, rel=1e-6)
+    assert figures["moved_e_lit"] == pytest.approx(10.0 * E_PER_MV, rel=1e-6)
+    assert figures["moved_e_darkness"] == pytest.approx(7.5 * E_PER_MV, rel=1e-6)
+    assert figures["high_packet_mv"] == pytest.approx(295, rel=1e-6)
+    assert figures["unity_packet_mv"] == pytest.approx(15.1, rel=1e-6)
+    # hs of the lit history's packet at 2.18 V against the clip at 3.1 V
     assert figures["high_clip_margin_v"] == pytest.approx(0.92)
-    # test charge of 200 e- over 16 mV of fd with the loop open and 20 mV in
-    # unity gain, not the packet's own steps of 10 mV and 13 mV
+    assert figures["col_reset_v"] == pytest.approx(2.35)
+    assert figures["col_headroom_v"] == pytest.approx(3.3 - 0.4 - 2.40)
+    # test charges, not the packets' own steps
     assert figures["fd_cap_high_ff"] == pytest.approx(200 * 1.602176634e-4 / 16e-3, rel=1e-6)
     assert figures["fd_cap_unity_ff"] == pytest.approx(200 * 1.602176634e-4 / 20e-3, rel=1e-6)
-    # the packet's 10 mV above the dark row at 12.5 e-/mV
-    assert figures["moved_e"] == pytest.approx(125, rel=1e-6)
-    assert figures["dark_moved_e"] == pytest.approx(12.5, rel=1e-6)
 
 
-def test_ratio_packet_that_lifts_fd_fails():
-    text = rows_case().replace("row_fdt_3 = 0.0110", "row_fdt_3 = 0.0005")
-    with pytest.raises(measure.MeasureError):
-        measure.ratio_figures(text, 3.3, 1, 3)
+def test_ratio_worst_first_in_order():
+    # the darkness packet read higher leaves the first history the worst
+    text = ratio_case().replace("dpkt_hs_1 = 2.000", "dpkt_hs_1 = 2.300")
+    figures, _ = measure.ratio_figures(text, 3.3)
+    assert figures["gain_ratio"] == pytest.approx(0.390 / 0.019, rel=1e-6)
+
+
+def test_ratio_packet_that_stayed_gives_no_ratio():
+    # 2.5 mV of fd step is under the 6.4 mV of 200 e- on 5 fF
+    text = ratio_case().replace("dpkt_fdt_1 = 0.0080", "dpkt_fdt_1 = 0.0030")
+    figures, notes = measure.ratio_figures(text, 3.3)
+    assert "gain_ratio" not in figures
+    assert "gain_ratio_darkness" not in figures
+    assert figures["moved_e_darkness"] == pytest.approx(2.5 * E_PER_MV, rel=1e-6)
+    assert figures["gain_ratio_lit"] == pytest.approx(0.460 / 0.0206, rel=1e-6)
+    assert len(notes) == 1 and "darkness" in notes[0]
+
+
+def test_ratio_packet_that_lifts_fd_gives_no_ratio():
+    text = ratio_case().replace("pkt_fdt_8 = 0.0110", "pkt_fdt_8 = -0.0110")
+    figures, notes = measure.ratio_figures(text, 3.3)
+    assert "gain_ratio" not in figures
+    assert len(notes) == 1 and "lit" in notes[0]
+
+
+def test_ratio_without_reference_row_fails():
+    for line in ("dref_ls_1 = 1.7095\n", "ref_fdt_2 = 0.0010\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.ratio_figures(ratio_case().replace(line, ""), 3.3)
 
 
 def test_ratio_without_test_charge_fails():
     for line in ("test_step_unity_v = 0.020\n", "test_charge_e = 200\n"):
         with pytest.raises(measure.MeasureError):
-            measure.ratio_figures(rows_case().replace(line, ""), 3.3, 1, 3)
+            measure.ratio_figures(ratio_case().replace(line, ""), 3.3)
 
 
 def test_ratio_test_charge_that_lifts_fd_fails():
-    text = rows_case().replace("test_step_open_v = 0.016", "test_step_open_v = -0.016")
+    text = ratio_case().replace("test_step_open_v = 0.016", "test_step_open_v = -0.016")
     with pytest.raises(measure.MeasureError):
-        measure.ratio_figures(text, 3.3, 1, 3)
+        measure.ratio_figures(text, 3.3)
+
+
+def test_ratio_garbled_row_fails():
+    text = ratio_case().replace("pkt_hs_2 = 2.100", "pkt_hs_2 = 2.1.00")
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_figures(text, 3.3)
 
 
 def test_overload_recovery_each_range():

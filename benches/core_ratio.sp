@@ -80,8 +80,6 @@ alterparam qtest=0
 alterparam qflush=6000
 alterparam q1=200
 alterparam q2=0
-alterparam q3=0
-alterparam q6=0
 reset
 tran 20n 481u 0 200n
 let rows = 2

@@ -36,12 +36,12 @@ vazb1   azb_s   azb_a   pulse(0 {-vdd} {tstart} {edge} {edge} {211*tclk-edge} {t
 * feedback open [50, 212)
 vfbb    fbb_s   0       pulse(0 {vdd} {tstart+50*tclk} {edge} {edge} {162*tclk-edge} {trow})
 
-* power-up flush from 1 us to tflush with fd in reset, then transfer
-* [121, 140), on the vtg rail
-* The flush stands for the sequencer's reset, which holds tx on. It rises
-* after the bench photodiode's power-up hold, so that its edge meets an
-* empty photodiode and not a held node.
-vtxf    tx_f    0       pwl(0 0 1u 0 {1u+edge} {vtg} {tflush} {vtg} {tflush+edge} 0)
+* power-up flush to tflush with fd in reset, then transfer [121, 140), on
+* the vtg rail
+* The flush stands for the sequencer's reset, which holds tx on from
+* power-up, so it rises with the vtg rail while the bench photodiode is
+* still held at its pinning level.
+vtxf    tx_f    0       pwl(0 0 {tramp} {vtg} {tflush} {vtg} {tflush+edge} 0)
 vtx     tx_s    tx_f    pulse(0 {vtg} {tstart+121*tclk} {edge} {edge} {19*tclk-edge} {trow})
 
 * PGA reset open [110, 212) and [260, 362)

@@ -4,8 +4,7 @@
 
 * This is a testbench model of a pinned photodiode and no part of the IP.
 * It holds the packet as a charge state. v(stored) is the electron charge in
-* the well in fC (1 V for 1 fC on the 1 fF integrator), and the pd node
-* follows it:
+* the well in fC (1 V for 1 fC), and the pd node follows it:
 *
 *   v(pd) = vpin - Q / cwell        Q > 0, a filled well
 *   v(pd) = vpin - Q / cfree        Q < 0, an empty well pulled up
@@ -29,6 +28,14 @@
 * at zero, so the supplies' ramp charges pd's own capacitance from vpin and
 * leaves nothing in the well. A deck that needs an operating point keeps
 * empty high.
+*
+* The integrator is 1 nF fed at a million times the well current, so that
+* its charge lies far above chgtol and the truncation error check holds the
+* knee at vpin to a fraction of an electron. On a 1 fF integrator the check
+* never acted, and at reltol 1e-3 a large packet crossed the knee a few
+* electrons too far. The island, 250 times cfree, followed that overshoot
+* past the gate's channel potential, by 0.22 V after a 6,000 e- row
+* (channel bench, typical).
 
 .param vpin = 1.2
 
@@ -43,8 +50,8 @@ bwell   well    vss     v = v(vpin, vss)
 +       + (1e-15 / cfree - 1e-15 / cwell) * (max(-v(stored, vss), 0)
 +         + width * 1e15 * ln(1 + exp(-abs(v(stored, vss)) / (width * 1e15))))
 
-fstore  stored  vss     vwell   1
-cstore  stored  vss     1f
+fstore  stored  vss     vwell   1e6
+cstore  stored  vss     1n
 sempty  stored  vss     empty   vss     photodiode_empty
-.model photodiode_empty sw (vt=0.5 vh=0.1 ron=1k roff=1e18)
+.model photodiode_empty sw (vt=0.5 vh=0.1 ron=1 roff=1e18)
 .ends

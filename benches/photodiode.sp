@@ -40,8 +40,8 @@ xpd     pd      0       vpin    empty   photodiode
 vempty  empty   0       pwl(0 1 200n 1 205n 0)
 
 * exposure, rows 0 to 9
-* Row 0's transfer drains the source island from the pinning level, as the
-* sequencer's reset does in the channel. Row 1 is dark,
+* Row 0 primes the source island, which starts at the pinning level and is
+* lifted above the gate's channel by the gate's own edge. Row 1 is dark,
 * row 2 holds a known packet, rows 3 to 7 are dark, row 8 floods the well
 * with several full wells while tx is low, and row 9 is dark.
 .param ipacket = {packet*qe/(texp1-texp0)}

@@ -14,8 +14,13 @@ vvddd  vddd   0 pwl(0 0 {tramp} {vddd})
 
 * clock, reset and start
 * Reset is held for tflush after power-up, through which the sequencer
-* holds tx on with fd in reset.
-vclk   clk_s   0 pulse(0 {vddd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+* holds tx on with fd in reset. rst_n is low from the start, so the
+* co-simulated flip-flops see no falling edge of it and take their reset on
+* a clock edge. The clock runs for the first ten clocks and again from ten
+* clocks before the release, gated while it is low, because its edges
+* through the rest of the reset only cost run time.
+vclka  clk_a   0 pulse(0 {vddd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+bclk   clk_s   0 v = (time < {10.25*tclk} || time > {tflush-9.75*tclk}) ? v(clk_a) : 0
 rclk   clk_s   clk 1k
 vrstn  rstn_s  0 pwl(0 0 {tflush+2.2*tclk} 0 {tflush+2.2*tclk+2n} {vddd})
 rrstn  rstn_s  rst_n 1k

@@ -53,7 +53,7 @@ vazb    azbs    0       pulse(0 {vdd} {tflush+21u} 5n 5n 15.095u {trow})
 * unity gain a test charge of 200 to 4,000 e- gives the same C_FD within
 * 0.1 %, and 1.2 % more at fd 0.6 V lower.
 vfbb    fbbs    0       0
-vtxf    txf     0       pwl(0 0 1u 0 {1u+5n} {vtg} {tflush} {vtg} {tflush+5n} 0)
+vtxf    txf     0       pwl(0 0 100n {vtg} {tflush} {vtg} {tflush+5n} 0)
 vtx     txs     txf     pulse(0 {vtg} {tflush+12u} 5n 5n 1.995u {trow})
 
 * The transfer gate driver has 2 kohm of its own and 1 kohm in the vtg rail.

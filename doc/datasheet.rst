@@ -15,10 +15,12 @@ later column ADC, which subtracts each range's reference from its signal.
 A SystemVerilog row sequencer drives every switch through kit standard
 cells and level shifters from 1.2 V logic.
 
-The main figures are a gain ratio of 18.9 to 27.4 between the ranges, a
-high-range noise of 1.6 to 2.5 e- rms, a unity full scale of 11,100 to
-11,400 e- at fd and a dynamic range of 73 to 77 dB, at 187 uW per column.
-Section 5 gives every figure with its corner, limit and source.
+The main figures are a gain ratio of 19.6 to 27.9 between the ranges for a
+200 e- packet after lit rows, a high-range noise of 1.6 to 2.5 e- rms, a
+unity full scale of 11,000 to 11,400 e- at fd and a dynamic range of 73 to
+77 dB, at 188 uW per column. A 200 e- packet after long darkness reaches
+fd only in part, so no gain ratio is read there (section 11). Section 5
+gives every figure with its corner, limit and source.
 
 2. Block diagram
 ================
@@ -83,7 +85,8 @@ vtg       2.1 V                        transfer-gate high level
 vcm       1.7 V                        PGA reference
 pd        photodiode                   transfer-gate source
 clk       10 MHz, vddd logic           sequencer clock
-rst_n     vddd logic                   asynchronous sequencer reset, active low
+rst_n     vddd logic                   asynchronous sequencer reset, active low,
+                                       low through power-up and one row after
 start     vddd logic                   starts a row; rows follow while it is high
 hr, hs    0.3 V to vdda - 0.2 V        high reference and high signal
 lr, ls    0.3 V to vdda - 0.2 V        unity reference and unity signal
@@ -130,6 +133,16 @@ then reset, and ls holds the PGA's output for the reset level at 36 us. An
 unselected pixel keeps fb closed and az open, so it loads the column with
 its junctions alone.
 
+While rst_n is low the sequencer holds rst and tx closed. The transfer gate
+then drains its own source island on pd into fd, which is held in reset.
+rst_n must be low while the supplies come up and for one row (40 us) after,
+so that the first row finds the island as every later row does. Without it
+the gate's first edge lifts the empty island of a fresh photodiode above
+its own channel, and no small packet moves until a packet of over
+1,000 e- has arrived (``doc/notes/small_packet_power_up.rst``). The reset
+drains the island as deeply as about 20 dark rows do, so the first packets
+after it land short, 8,000 e- by 1.3 to 1.8 % (transfer bench).
+
 4.2 Ranges
 ----------
 
@@ -142,6 +155,15 @@ range's full scale is the PGA's span above vcm divided by that gain,
 11,400 e- at fd, where ls reaches the PGA's lower limit (model bench at
 each corner, extracted core, section 7). A reader takes the high range up
 to its full scale and the unity range above it.
+
+A packet first refills what the dark rows before it drained from the
+transfer gate's source island, so a small packet reaches fd only in part,
+and the less the longer the darkness before it. Of a 200 e- packet, 129 to
+142 e- reach fd after a lit row and two dark rows, 80 to 119 e- after the
+power-up reset and two dark rows, and 26 to 67 e- after a lit row and
+about 200 dark rows (ratio bench at the five corners, extracted core).
+Packets of 2,000 e- and 8,000 e- after small packets move within 0.6 %
+(transfer bench).
 
 The unity range samples its signal before its reset, so the kT/C noise of
 the two resets is not correlated and stays in lr - ls. It is
@@ -169,17 +191,21 @@ is not met (section 11).
 .. include:: electrical.rst
 
 The gain ratio on the core alone, with its switches driven from the
-testbench (signoff/core.toml, kind analog), is the same 18.9 to 27.4 in the
-same run, and DRC and LVS of core and of each of its four blocks are clean.
+testbench (signoff/core.toml, kind analog), reads as in the ratio bench
+above, from the same deck, and is not read after darkness either. DRC and
+LVS of core and of each of its four blocks are clean.
 The crossed corners (ss with bcs passives, ff with wcs passives, sf at
 105 C, fs at -40 C, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are held
 in signoff/crossed.toml. Every row there holds except the idle pixel load
-(3.22 to 3.42 fF), with a gain ratio of 19.1 to 24.7.
+(3.22 to 3.42 fF) and the gain ratio rows. The ratio reads 19.5 to 26.2
+after lit rows, and as at the five corners no ratio is read after darkness
+(26 to 67 e- on fd) nor after the power-up reset at 105 C (80 to 83 e-).
 
-The whole channel, with the co-simulated sequencer acting, reads a dark
-row at -11.7 to 4.6 mV in the high range and under 0.8 mV in the unity
-range at every corner and logic supply, and a 1,250 e- packet clips the
-high range at 1.27 to 1.86 V (channel bench, eleven runs).
+The whole channel, with the co-simulated sequencer acting, reads its first
+dark row after the power-up reset at 7.2 to 13.3 mV in the high range and
+within 4.3 mV in the unity range at every corner and logic supply, and a
+1,250 e- packet clips the high range at 1.27 to 1.86 V (channel bench,
+eleven runs).
 
 6. Noise
 ========
@@ -288,15 +314,12 @@ model --corner CORNER, one corner at a time, extracted core).
 
 .. include:: model_table.rst
 
-The model reads 1.5 to 2.6 % below the transistors against the 3 % limit
-(2.6 % at slow_cold, clean-clone CI run). The cause is the charge on fd.
-The unity-gain transfer run counts 1.6 to 3.7 e- fewer than the compared
-open-loop row puts on fd (139.9 against 143.1 e- at typical, where a dark
-row carries part of the difference, ``doc/notes/model_unity_transfer.rst``).
-Scaled to the compared row's own charge, the model's output lies within
-0.6 % of the transistors' at every corner (model bench runs at the five
-corners on the earlier, larger source island). A 200 e-
-packet after a lit row and two dark rows puts 0.62 to 0.71 of itself on fd
+The model lies within 0.33 to 1.49 % of the transistors against the 3 %
+limit (1.49 % at slow_cold, clean-clone CI run). Most of the difference is
+the charge on fd. The unity-gain transfer run counts from 2.0 e- fewer to
+1.5 e- more than the compared open-loop row puts on fd (143.0 against
+145.0 e- at slow_cold, ``doc/notes/model_unity_transfer.rst``). A 200 e-
+packet after a lit row and two dark rows puts 0.62 to 0.70 of itself on fd
 above a dark row's charge, because it first refills what the dark rows
 drained from the transfer gate's source island, and the model takes that
 share from the transfer run as it is.
@@ -315,12 +338,13 @@ model (``benches/logic_tb.sv``), which compares every control at every clock
 of several rows with the table of section 4.1, checks the one clock of
 non-overlap and the four held outputs of a dark row and a 200 e- row, and
 reports no error. A reset test in Icarus (``benches/reset_tb.sv``) finds no
-unknown output on any clock after reset.
+unknown output on any clock after reset. In reset the sequencer holds rst
+and tx closed (section 4.1).
 
 The sequencer goes through the stock OpenROAD flow with the kit's
 sg13g2_stdcell library (``flow/run.py``) at a 10 MHz clock, with slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The
-routed block has a worst setup slack of 77.5 ns at the slow corner and a
+routed block has a worst setup slack of 77.7 ns at the slow corner and a
 worst hold slack of 0.106 ns at the fast corner, with no routing or DRC
 violation (flow bench, CI run). The kit's whole-chip density and coverage rules report 13 items
 on the 141 by 147 um block, which the script prints as a figure of its own
@@ -342,20 +366,32 @@ Metal1 island shielded from the column. ``doc/layout.rst`` describes it.
 11. Open items
 ==============
 
-Five rows are not met and stay listed in signoff/pending with their best
-figures from the clean-clone CI run (extracted pixel or core). Four of them
+Eight rows are not met and stay listed in signoff/pending with their best
+figures from the clean-clone CI run (extracted pixel or core). Six of them
 carry three recorded attempts on the extracted netlist (``doc/attempts``).
 
-- The lag, the charge in the first dark row after a lit row, reads 12.4 to
-  25.3 e- against 8 e-. The transfer gate's drawn source island (about
-  0.25 fF on pd) is drained by C nVT ln 2 there, and the gate's overlap
-  alone would still leave more than 8 e- at 105 C.
-- A 200 e- packet after one and after three dark rows lands at 74 to 81 %
-  and 61 to 72 % of a known charge on fd, against 2 %, because it first
-  refills what the dark rows drained from the same island.
-- The transfer bench's worst error is 32.8 to 36.0 % against 2 %, set by
-  its 200 e- packets after dark rows; 2,000 and 8,000 e- move within
-  0.7 %.
+- The gain ratio is not read after darkness. After a lit row and about 200
+  dark rows only 26 to 67 e- of a 200 e- packet reach fd, under the half of
+  the packet that the ratio bench needs to read a ratio, because the packet
+  first refills what the darkness drained from the transfer gate's source
+  island, about C nVT ln(k + 1) after k dark rows. Where the packet is read,
+  the ratio is 19.6 to 27.9 after lit rows and 23.3 to 25.1 after the
+  power-up reset. Longer transfer pulses of 3.9 and 5.9 us moved 42 to
+  70 e- after darkness (``doc/attempts/gain_ratio_1.rst`` to
+  ``gain_ratio_3.rst``).
+- After the power-up reset and two dark rows, 80 and 84 e- of a 200 e-
+  packet reach fd at slow_hot and fast_hot, so no ratio is read there
+  either. A 3.9 us transfer pulse read it at slow_hot, but was not run
+  through the other benches, so this row is not claimed out of reach.
+- The lag, the charge in the first dark row after a lit row, reads 11.2 to
+  24.6 e- against 8 e-. The same island is drained by C nVT ln 2 there, and
+  the gate's overlap alone would still leave more than 8 e- at 105 C.
+- A 200 e- packet after one and after three dark rows lands at 74 to 80 %
+  and 61 to 72 % of a known charge on fd, against 2 %, for the same reason.
+- The transfer bench's worst error is 33.9 to 36.1 % against 2 %, set by
+  its 200 e- packets after dark rows. 2,000 and 8,000 e- after small packets
+  move within 0.6 %, and 8,000 e- right after the power-up reset lands 1.3
+  to 1.8 % short.
 - An unselected pixel loads the column with 3.22 to 3.40 fF against 3 fF,
   set by the drawable 0.3 um switches and their wiring.
 - fd leaks 24.4 fA at fast_hot against 10 fA, set by the drain junctions

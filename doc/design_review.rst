@@ -392,3 +392,9 @@ Each fix is in the landed files.
        history, and the model's moved charge comes from a run with the
        compared row's history.
      - dark_after_lit bench (lag row, listed with its attempts).
+   * - 32
+     - After power-up the empty source island rose above the gate's
+       channel, so a 200 e- packet stayed in the photodiode.
+     - blocker
+     - Reset holds tx on with fd in reset.
+     - ratio bench (gain_ratio_after_power_up row).

@@ -31,9 +31,9 @@ Figure                                  Value
 ======================================  ==================
 Open-loop gain A at the held level      21 to 27
 Open-loop C_FD                          2.34 to 2.63 fF
-Gain ratio, high to unity               19.6 to 26.0
-High-range noise, CDS at 9 us           1.59 to 2.46 e- rms
-fd leakage, dark row, fast_hot          25.8 fA
+Gain ratio, high to unity, lit rows     19.6 to 27.9
+High-range noise, CDS at 9 us           1.58 to 2.46 e- rms
+fd leakage, dark row, fast_hot          24.4 fA
 fd-to-column coupling                   none extracted
 ======================================  ==================
 
@@ -44,7 +44,9 @@ The photodiode is a bench model of a pinned diode and no part of the IP
 (``benches/photodiode.inc``). It holds its packet as a charge state with a
 well of cwell = 1.15 fF below its pinning level vpin = 1.2 V and 1 aF of
 free capacitance above it, so an empty diode gives the transfer gate
-nothing to drain. It starts empty at power-up. Near 0 V at pd the gate's
+nothing to drain. It starts empty at power-up, and the sequencer's reset
+holds the gate on with fd in reset, so the gate drains its source island
+before the first row (datasheet section 4.1). Near 0 V at pd the gate's
 off barrier gives way, and a larger packet spills over the gate into fd,
 which is still held in reset while the packet arrives.
 
@@ -81,11 +83,12 @@ Island junction (fF)                        0.088    0.094      0.096     0.080 
 Island overlap of the gate (fF)             0.104    0.103      0.103     0.106      0.105
 Island wiring (fF)                          0.061    0.061      0.061     0.061      0.061
 Island total (fF)                           0.253    0.258      0.260     0.247      0.248
-200 e- after two dark rows (e-)             130.0    129.8      128.5     134.4      128.1
-200 e- after a bright row (e-)              138.6    132.1      144.3     136.0      142.2
-2,000 e- (e-)                               1,995    2,014      1,995     1,998      1,994
-8,000 e- (e-)                               7,969    7,977      7,987     7,971      7,966
-Worst transfer error (%)                    35.0     35.1       35.8      32.8       36.0
+8,000 e- right after the reset (e-)         7,872    7,892      7,866     7,897      7,853
+200 e- after two dark rows (e-)             128.3    132.0      127.7     132.2      127.7
+200 e- after a bright row (e-)              139.4    138.8      145.0     137.0      142.7
+2,000 e- (e-)                               1,991    1,991      1,990     1,992      1,991
+8,000 e- (e-)                               7,968    7,971      7,987     7,971      7,966
+Worst transfer error (%)                    35.8     34.0       36.1      33.9       36.1
 ==========================================  =======  =========  ========  =========  ========
 
 The small packets miss the transfer row's 2 % by the island's lag, and by
@@ -96,7 +99,8 @@ The row stands as out of reach with three attempts on the extracted pixel
 (``doc/attempts/transfer_1.rst`` to ``transfer_3.rst``). The transfer bench
 counts in unity gain, where fd's capacitance from a 2,000 e- test charge
 holds for every packet size, and an 8,000 e- packet then takes fd to the
-unity full scale.
+unity full scale. Its first packet, right after the 40 us reset, lands
+short because the reset drains the island as deeply as about 20 dark rows.
 
 3. Ports
 ========

@@ -9,8 +9,11 @@ Row sequencer phases
 begins on the clock edge that finds start high while the sequencer is idle, and
 rows follow back to back while start stays high. Every control is the output of
 a flip-flop whose input decodes the next count, so the controls change on clock
-edges only. An asynchronous low on rst_n returns the sequencer to the idle
-state.
+edges only. An asynchronous low on rst_n returns the sequencer to its reset
+state, which is the idle state with tx closed. The transfer gate then drains
+its source island into fd, which is held in reset, so the first row finds
+the island as every later row does. rst_n must stay low for one row (40 us)
+after the supplies are up (``doc/notes/small_packet_power_up.rst``).
 
 A control is 1 when its switch is closed. A hold control is 1 while its
 capacitor tracks, and the sample is taken on its falling edge. A switch that

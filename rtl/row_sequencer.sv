@@ -151,7 +151,9 @@ module row_sequencer (
   // --------------------------------------------------------------------------
 
   // Every control leaves a flip-flop, so the switch gates never glitch on
-  // decode hazards.
+  // decode hazards. Reset holds tx on with fd in reset, so the transfer
+  // gate drains its source island, which a fresh photodiode leaves at the
+  // pinning level, before the first row reads it. Reset must last one row.
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -161,7 +163,7 @@ module row_sequencer (
       rst     <= 1'b1;
       az      <= 1'b0;
       fb      <= 1'b1;
-      tx      <= 1'b0;
+      tx      <= 1'b1;
       pga_rst <= 1'b1;
       hr      <= 1'b0;
       hs      <= 1'b0;

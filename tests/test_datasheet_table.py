@@ -99,7 +99,29 @@ def test_pending_row_without_reason_fails():
 def test_unbuilt_row_prints_not_built():
     row = {"name": "adc_function_typical", "figure": "adc.code_errors", "max": 0,
            "unit": "count"}
-    lines = datasheet_table.table_lines([row], {}, {"adc_function_typical"})
+    lines = datasheet_table.table_lines([row], {}, {"adc_function_typical": "not built yet: no ADC"})
     assert "     - not built yet" in lines
     with pytest.raises(datasheet_table.TableError):
-        datasheet_table.table_lines([row], {}, {"transfer"})
+        datasheet_table.table_lines([row], {}, {"transfer": "not built yet: no ADC"})
+
+
+# gain_ratio has figures at typical and slow_hot only in the case
+RATIO = {"name": "gain_ratio", "figure": "ratio.gain_ratio", "min": 10, "unit": "V/V"}
+
+
+def test_pending_row_prints_not_read_where_it_gave_no_figure():
+    values = datasheet_table.read_values(os.path.join(CASES, "values.csv"))
+    lines = datasheet_table.table_lines([RATIO], values, {"gain_ratio": "not read after darkness"})
+    start = max(index for index, line in enumerate(lines) if line.startswith("   * - "))
+    cells = [line[len("     - "):] for line in lines[start + 1:]]
+    # limit, five corners, margin, netlist
+    assert cells[1:6] == ["21.7", "not read", "18.9", "not read", "not read"]
+    assert cells[6] == "not read"
+
+
+def test_pending_row_judged_where_it_has_figures_prints_its_margin():
+    values = datasheet_table.read_values(os.path.join(CASES, "values.csv"))
+    row = dict(RATIO, corners=["typical", "slow_hot"])
+    lines = datasheet_table.table_lines([row], values, {"gain_ratio": "not read after darkness"})
+    assert lines[-2] == "     - 8.9 V/V"
+    assert "     - not read" not in lines

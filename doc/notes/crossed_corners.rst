@@ -34,8 +34,11 @@ CI runs.
   (PGA) at worst, hold droop 0.38 mV, no level-shifter error, column room
   0.14 V at ff_lowv_hot, and 0.61 V of room to the PGA's clip at fs_cold.
 
-With the charge-state bench photodiode, vtg at 2.1 V and the ratio bench's
-rows restated (a lit row before the dark row and the packet's row alike),
-the crossed run reads a gain ratio of 19.2 to 25.4 and 0.59 V of room to
-the PGA's clip at fs_cold, and the idle pixel's load is unchanged at 3.22
-to 3.42 fF (signoff run of signoff/crossed.toml, clean-clone CI run).
+With the ratio bench's three row histories, each packet read against the
+same rows without it, the crossed run reads a gain ratio of 19.5 to 26.2
+after lit rows and 22.7 to 27.3 after the power-up reset at the cold
+crossings. After darkness 26 to 67 e- of the 200 e- packet reach fd, and
+after the power-up reset 80 to 83 e- at the 105 C crossings, so no ratio
+is read there, as at the five corners. The room to the PGA's clip is
+0.59 V at fs_cold, and the idle pixel's load is unchanged at 3.22 to
+3.42 fF (signoff run of signoff/crossed.toml, clean-clone CI run).

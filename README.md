@@ -44,8 +44,9 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 
 | Row | Limit | Figure (worst corner) | Source | Met |
 |---|---|---|---|---|
-| Gain ratio, 200 e-, dark subtracted | at least 10 | 19.8 (slow_hot), 27.9 at best, with 129 to 141 e- of the packet on fd | extracted core | yes |
-| Gain ratio on the core alone (core.toml) | at least 10 | 19.8 (slow_hot) | extracted core | yes |
+| Gain ratio, 200 e-, worst of three row histories, each against the same rows without the packet | at least 10 | not read after a lit row and about 200 dark rows at any corner, where 26 to 67 e- of the packet reach fd; 19.6 (slow_hot) to 27.9 after lit rows, with 129 to 142 e- on fd | extracted core | no, out of reach |
+| Gain ratio after the power-up reset and two dark rows | at least 10 | 23.3 to 25.1 at typical and the cold corners; not read at slow_hot and fast_hot, where 80 and 84 e- reach fd | extracted core | no |
+| Gain ratio on the core alone (core.toml) | at least 10 | as the channel's, not read after darkness | extracted core | no, out of reach |
 | Unity swing at fd, slow_cold | at least 0.7 V | 0.725 V | extracted core | yes |
 | Unity linearity, slow_cold | at most 1 %FS | 0.078 %FS | extracted core | yes |
 | Settling of the held samples, slow_hot | at most 0.5 % | 0.23 % | extracted core | yes |
@@ -53,25 +54,25 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | High-range gain, mismatch sigma/mean | at most 0.08 | 0.0062 (30 samples) | extracted core | yes |
 | High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.58 at best | extracted core | yes |
 | High-range noise, stretch | at most 1.5 e- rms | 1.58 e- (fast_cold) at best | extracted core | no (stretch) |
-| Power per column, typical | at most 260 uW | 187.5 uW | extracted core | yes |
+| Power per column, typical | at most 260 uW | 187.6 uW | extracted core | yes |
 | Channel read errors, typical | 0 | 0 | extracted core, sequencer acting | yes |
 | Channel read errors, every corner and logic supply | 0 | 0 (10 runs) | extracted core, sequencer acting | yes |
 | Pixel OTA phase margin, unity gain | at least 60 deg | 91.2 deg (fast_cold) | extracted pixel | yes |
 | PGA phase margin, worse phase | at least 60 deg | 78.4 deg (fast_hot) | schematic PGA | yes |
-| Model against transistors, high range, 200 e- | at most 3 % | 2.56 % (slow_cold), with 139 to 150 e- on fd | model, block runs and extracted core | yes |
+| Model against transistors, high range, 200 e- | at most 3 % | 1.49 % (slow_cold), with 134 to 145 e- on fd | model, block runs and extracted core | yes |
 | Dynamic range, stretch | at least 72 dB | 73.1 dB (slow_hot), 77.1 at best | model and extracted core | yes (stretch) |
 | Pixel open-loop gain A, from a test charge | 20 to 40 | 21.5 (slow_hot) to 26.1 | extracted core | yes |
 | A over the open-loop C_FD | at most 14 /fF | 11.2 /fF (fast_cold) | extracted core | yes |
 | PGA closed-loop gain, PGA alone | 1.96 to 2.04 | 1.9923 to 1.9926 | schematic PGA, extracted core | yes |
 | Sequencer bench errors around the model | 0 | 0 | RTL, Icarus | yes |
 | Unknown sequencer outputs after reset | 0 | 0 | RTL, Icarus | yes |
-| Routed sequencer, worst setup slack | at least 0 ns | 77.5 ns (slow Liberty) | stock OpenROAD flow | yes |
+| Routed sequencer, worst setup slack | at least 0 ns | 77.7 ns (slow Liberty) | stock OpenROAD flow | yes |
 | Routed sequencer, worst hold slack | at least 0 ns | 0.106 ns (fast Liberty) | stock OpenROAD flow | yes |
 | Derate in the flow's timing | at least 5 % | 5 % | stock OpenROAD flow | yes |
 | Routing and DRC violations | 0 | 0 | stock OpenROAD flow | yes |
 | Column at the end of the high reset | 1.6 V to vdda - 0.4 V | 2.44 to 2.49 V, 0.15 V of room (slow_cold) | extracted core | yes |
-| Room from 200 e- to the PGA clip | at least 0 V | 0.59 V (slow_cold, 140 e- on fd) | extracted core | yes |
-| Range outputs of 200 e-, high and unity | positive | 370 mV and 18.7 mV (slow_hot, 129 e- on fd) | extracted core | yes |
+| Room from 200 e- to the PGA clip | at least 0 V | 0.59 V (slow_cold, after lit rows) | extracted core | yes |
+| Range outputs of 200 e-, high and unity | positive | 69 mV and 2.9 mV (slow_hot and fast_hot, after darkness) | extracted core | yes |
 | fd-to-column coupling, (A - 1) Cc / C_FD, cold corners | at most 5 % | 0 (no coupling extracted) | extracted core | yes |
 | Open-loop column tau, slow_hot | at most 1.2 us | 1.01 us | extracted core | yes |
 | Hold droop over 30 us, fast_hot | at most 1 mV | 0.43 mV | extracted hold bank | yes |
@@ -84,17 +85,19 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | Bench photodiode's full well | at least 8,000 e- | 8,158 e- (fast_hot), 10,839 at most | bench photodiode, schematic gate | yes |
 | Transfer gate's channel below fd at the unity full scale | at least 0 V | 0.048 V (fast_hot) | schematic gate | yes |
 | Transfer gate's channel above the pinning level | at least 0 V | 0.165 V (slow_cold) | schematic gate | yes |
-| First dark row after a lit row (lag) | -8 to 8 e- | 25.3 e- (slow_hot), 12.4 at best | extracted core | no, out of reach |
+| First dark row after a lit row (lag) | -8 to 8 e- | 24.6 e- (slow_hot), 11.2 at best | extracted core | no, out of reach |
 | 200 e- after one and three dark rows, against a test charge | within 2 % | 38.7 % short (slow_hot), 27.6 at best | extracted core | no, out of reach |
-| Transfer of 0 to 8,000 e- after dark and bright rows, on fd | within 2 % | 36.0 % (fast_hot), 32.8 at best | extracted pixel | no, out of reach |
+| Transfer of 0 to 8,000 e- after the power-up reset, dark and bright rows, on fd | within 2 % | 36.1 % (fast_hot), 33.9 at best | extracted pixel | no, out of reach |
 | Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | extracted pixel | no, out of reach |
 | fd leakage in a dark row, fast_hot | at most 10 fA | 24.4 fA | extracted pixel | no |
 
-DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, with a gain ratio of 19.2 to 25.4 (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of -5.6 to 3.4 mV and a unity dark output within 0.6 mV over its eleven runs, its dark row being the first after power-up, and a 1,250 e- packet clips the high range at 1.27 to 1.84 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
+DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, and the gain ratio rows, which read 19.5 to 26.2 after lit rows and, as at the five corners, are not read after darkness nor after the power-up reset at 105 C (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of 7.2 to 13.3 mV and a unity dark output within 4.3 mV over its eleven runs, its dark row being the first after the power-up reset, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
 
 The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The ratio, linearity, settling, mismatch, noise, model and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
 
-The bench photodiode is a charge-state model of a pinned diode, defined in benches/photodiode.inc and no part of the IP. It starts empty at its pinning level of 1.2 V, holds 8,158 to 10,839 e- below it (photodiode bench at the five corners, clean-clone CI run), and keeps 1 aF above it, so an empty diode gives the transfer gate nothing to drain. The transfer gate's own source island on pd (its junction, overlap and wiring, 0.247 to 0.258 fF at the cold corners, extracted_pixel bench of the same CI run on the extracted core) belongs to the pixel and is drawn as small as the kit allows. Every transfer drains that island a little further along the gate's subthreshold curve, so the first dark row after a lit row carries the island's lag, and a small packet after dark rows first refills what they drained. The dark_after_lit bench judges the dark level in the sixth dark row after a lit row and prints the lag and the share of a 200 e- packet after one and three dark rows against a known charge on fd (doc/notes/dark_after_lit_lag.rst). The channel bench reads its own dark row first, at power-up. Rows not met are listed in signoff/pending, which CI prints, each with the term that sets its figure.
+The bench photodiode is a charge-state model of a pinned diode, defined in benches/photodiode.inc and no part of the IP. It starts empty at its pinning level of 1.2 V, holds 8,158 to 10,839 e- below it (photodiode bench at the five corners, clean-clone CI run), and keeps 1 aF above it, so an empty diode gives the transfer gate nothing to drain. The transfer gate's own source island on pd (its junction, overlap and wiring, 0.247 to 0.258 fF at the cold corners, extracted_pixel bench of the same CI run on the extracted core) belongs to the pixel and is drawn as small as the kit allows. Every transfer drains that island a little further along the gate's subthreshold curve, so the first dark row after a lit row carries the island's lag, and a small packet after dark rows first refills what they drained. The dark_after_lit bench judges the dark level in the sixth dark row after a lit row and prints the lag and the share of a 200 e- packet after one and three dark rows against a known charge on fd (doc/notes/dark_after_lit_lag.rst). The channel bench reads its own dark row first, right after the power-up reset.
+
+The sequencer's reset holds tx on with fd in reset, so the transfer gate drains its source island before the first row, and rst_n must be low while the supplies come up and for one row after. Without it the gate's first edge lifts the empty island of a fresh photodiode above the gate's channel and no small packet moves (doc/notes/small_packet_power_up.rst). Small packets are read only in part after darkness, because a packet first refills what the dark rows before it drained from the island. The ratio bench reads a 200 e- packet after three row histories, each against the same rows without the packet: 129 to 142 e- reach fd after a lit row and two dark rows, 80 to 119 e- after the power-up reset and two dark rows, and 26 to 67 e- after a lit row and about 200 dark rows, too little for a gain ratio to be read. Packets of 2,000 e- and more after small packets move within 0.6 %. Rows not met are listed in signoff/pending, which CI prints, each with the term that sets its figure.
 
 Five faults are planted, each as a patch on a copy of the project: the PGA without its Miller capacitor (caught by the PGA phase margin), C1 of the PGA drawn as one unit in schematic and layout (caught by the PGA's measured gain, which the model takes), the pixel's input pair drawn 0.6 um wide in schematic and layout (caught by the model's open-loop gain A), the column line run over fd in the layout (caught by the pixel coupling row), and the transfer gate opened one clock before the high reference is held (caught by the sequencer's bench).
 

@@ -156,6 +156,14 @@ range's full scale is the PGA's span above vcm divided by that gain,
 each corner, extracted core, section 7). A reader takes the high range up
 to its full scale and the unity range above it.
 
+A packet is read correctly only if it arrived while fd was held in reset.
+Light that reaches a pixel after fd leaves reset in its own row is not
+read correctly. A pixel lit through its own read fills its well and spills
+into fd before the reference samples are held, so it reads low in the high
+range, or low or dark in both ranges once it overfills. The range must
+therefore be chosen from the unity output, because the high range alone
+cannot tell such a pixel from a dim one.
+
 A packet first refills what the dark rows before it drained from the
 transfer gate's source island, so a small packet reaches fd only in part,
 and the less the longer the darkness before it. Of a 200 e- packet, 129 to
@@ -222,8 +230,12 @@ noise does, and the double sampling suppresses what lies below about
 .. image:: noise_spectrum.png
 
 The estimate is 1.89 e- rms at typical and 2.46 e- rms at slow_hot, where
-C_FD is largest (2.48 fF) (noise bench, CI run, extracted core). The unity
-range's noise is its reset kT/C, 26 e- rms at typical (section 4.2).
+C_FD is largest (2.63 fF) (noise bench, CI run, extracted core). It leaves
+out the noise of the transfer itself. At each transfer the gate drains its
+own source island on pd in subthreshold, a soft reset whose noise .noise
+cannot show and the double sampling does not remove, and that noise rides
+on every packet that the gate moves. The unity range's noise is its reset
+kT/C, 26 e- rms at typical (section 4.2).
 
 7. Transfer and dynamic range
 =============================

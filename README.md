@@ -2,7 +2,7 @@
 
 cit-pixel is one column of a dual-range pixel readout on IHP SG13G2. An in-pixel five-transistor OTA reads each charge packet twice in the same 40 us row: open-loop first (high range, gain A of the OTA), then in unity-gain feedback (unity range). A column PGA at a gain of 2 performs the analog correlated double sampling, and a hold bank keeps four samples (hr, hs, lr, ls) for a later column ADC. A SystemVerilog row sequencer, co-simulated in ngspice, drives every switch through kit standard-cell buffers and 1.2 V to 3.3 V level shifters.
 
-The high output is hs - hr and the unity output is lr - ls, so both are positive for a packet. The datasheet is doc/datasheet.rst.
+The high output is hs - hr and the unity output is lr - ls, so both are positive for a packet. A reader takes the high range up to its full scale and the unity range above it, and chooses the range from the unity output. Light that reaches a pixel after fd leaves reset in its own row is not read correctly. A pixel lit through its own read spills into fd before the references are held and reads low, or low or dark in both ranges once it overfills, so the high range alone cannot tell it from a dim one. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -52,7 +52,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | Settling of the held samples, slow_hot | at most 0.5 % | 0.23 % | extracted core | yes |
 | High-range dark output, mismatch sigma at fd | at most 0.5 mV | 0.0020 mV (30 samples) | extracted core | yes |
 | High-range gain, mismatch sigma/mean | at most 0.08 | 0.0062 (30 samples) | extracted core | yes |
-| High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.58 at best | extracted core | yes |
+| High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.58 at best; the estimate excludes the transfer's own noise (the soft reset of the gate's source island at each transfer), which .noise cannot show | extracted core | yes |
 | High-range noise, stretch | at most 1.5 e- rms | 1.58 e- (fast_cold) at best | extracted core | no (stretch) |
 | Power per column, typical | at most 260 uW | 187.6 uW | extracted core | yes |
 | Channel read errors, typical | 0 | 0 | extracted core, sequencer acting | yes |

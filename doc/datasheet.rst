@@ -250,9 +250,9 @@ of each range.
 The second shows the SNR of each range against signal, from 128 model rows
 a level with the packet's shot noise and the model's seeded noise. The high
 range follows the shot-noise limit up to its full scale of 406 e-, where
-the reader changes to the unity range. There the unity range reads about
-20 dB against about 25 dB in the high range, because it carries its reset
-kT/C noise (doc/curves.txt holds the figures).
+the reader changes to the unity range. Near there the unity range reads
+about 18 to 21 dB against about 24 dB in the high range, because it
+carries its reset kT/C noise (doc/curves.txt holds the figures).
 
 .. image:: snr.png
 

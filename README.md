@@ -40,7 +40,7 @@ The drawn core is described in doc/layout.rst and shown in doc/core_layout.png (
 
 ## 2. Results
 
-The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the model's figures by corner, the main curves and the open items. Every figure below comes from the last CI run on a clean clone (`bash .ci/run` with an empty HOME, three `signoff run`s, 29 minutes 47 seconds), except where a row names another run. The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the model's figures by corner, the main curves and the open items. Every figure below comes from the last CI run on a clean clone (`bash .ci/run` with an empty HOME, three `signoff run`s, 38 minutes 6 seconds), except where a row names another run. The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst corner) | Source | Met |
 |---|---|---|---|---|
@@ -130,4 +130,4 @@ Make the datasheet's model curves (doc/transfer.png, doc/snr.png, doc/noise_spec
     make curves
     python3 benches/datasheet_table.py signoff/channel.toml build/signoff/channel/spec "RUN NAME"
 
-The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 29 minutes 47 seconds on 8 cores: `make channel` about 6 minutes, the channel's sign-off 17 minutes of rows and 4 minutes of planted faults, and the core, the crossed corners and the tests the rest. That run made every figure of the results table.
+The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 38 minutes 6 seconds on 8 cores: `make channel` about 8 minutes, the channel's sign-off 20 minutes of rows and 5 minutes of planted faults, and the core, the crossed corners and the tests the rest. That is above the 30 minutes that CI aims at, because the ratio bench reads three row histories, each against the same rows without the packet, in the channel, core and crossed configurations, and every row bench starts after the 40 us power-up reset. That run made every figure of the results table.

@@ -1,12 +1,14 @@
 * ============================================================================
-* core_ratio.sp   gain ratio of the core after three row histories
+* core_ratio.sp   gain ratio of the core after four row histories
 * ============================================================================
 
 * rows after the power-up flush:
 *   0 dark     1 dark     2 200 e-   3 lit      4 dark
-*   5 dark     6 lit      7 dark     8 200 e-
+*   5 dark     6 lit      7 dark     8 200 e-   9 overload
+*  10 dark    11 200 e-
 * Row 2 reads a packet after power-up and two dark rows, row 8 a packet
-* after lit rows. The second pair of runs stands for a lit row followed by
+* after lit rows, and row 11 a packet after four unity full scales and a
+* dark row. The second pair of runs stands for a lit row followed by
 * long darkness: its lit packet arrives while the power-up flush holds the
 * transfer gate on with fd in reset, and the gate stays on for 400 us, the
 * transfer time of about 200 dark rows. Its row 0 is dark and row 1 holds
@@ -17,6 +19,7 @@
 .param tclk  = 100n
 .param trow  = {400*tclk}
 .param qlit  = 6000
+.param qover = 30000
 .param q0 = 0  q1 = 0       q2 = 200  q3 = {qlit}
 .param q4 = 0  q5 = 0       q6 = {qlit}  q7 = 0
 .param qtest = 200
@@ -24,7 +27,7 @@
 
 .include $ROOT/benches/core_rig.inc
 
-.param q8 = 200
+.param q8 = 200  q9 = {qover}  q11 = 200
 
 * test charges, 100 ns each
 .param topen  = {tstart+1*trow+6u}
@@ -36,11 +39,11 @@ itest xcore.xpix.fd 0 pwl(0 0 {topen} 0 {topen+5n} {itest} {topen+105n} {itest}
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* After power-up and after lit rows
+* After power-up, after lit rows and after an overload
 * ----------------------------------------------------------------------------
 
-tran 20n 401u 0 200n
-let rows = 9
+tran 20n 521u 0 200n
+let rows = 12
 set run = pkt
 .include $ROOT/benches/rows.inc
 
@@ -64,9 +67,10 @@ destroy all
 
 alterparam q2=0
 alterparam q8=0
+alterparam q11=0
 reset
-tran 20n 401u 0 200n
-let rows = 9
+tran 20n 521u 0 200n
+let rows = 12
 set run = ref
 .include $ROOT/benches/rows.inc
 destroy all

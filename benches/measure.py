@@ -317,6 +317,7 @@ def fd_capacitance(text, ranges=("open",)):
 # that holds the same rows without the packet
 RATIO_HISTORIES = {"power_up": ("pkt", "ref", 2),
                    "lit":      ("pkt", "ref", 8),
+                   "overload": ("pkt", "ref", 11),
                    "darkness": ("dpkt", "dref", 1)}
 
 

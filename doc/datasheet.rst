@@ -167,7 +167,8 @@ cannot tell such a pixel from a dim one.
 A packet first refills what the dark rows before it drained from the
 transfer gate's source island, so a small packet reaches fd only in part,
 and the less the longer the darkness before it. Of a 200 e- packet, 129 to
-142 e- reach fd after a lit row and two dark rows, 80 to 119 e- after the
+142 e- reach fd after a lit row and two dark rows, 100 to 114 e- after a
+row of four unity full scales and a dark row, 80 to 119 e- after the
 power-up reset and two dark rows, and 26 to 67 e- after a lit row and
 about 200 dark rows (ratio bench at the five corners, extracted core).
 Packets of 2,000 e- and 8,000 e- after small packets move within 0.6 %
@@ -387,8 +388,8 @@ carry three recorded attempts on the extracted netlist (``doc/attempts``).
   the packet that the ratio bench needs to read a ratio, because the packet
   first refills what the darkness drained from the transfer gate's source
   island, about C nVT ln(k + 1) after k dark rows. Where the packet is read,
-  the ratio is 19.6 to 27.9 after lit rows and 23.3 to 25.1 after the
-  power-up reset. Longer transfer pulses of 3.9 and 5.9 us moved 42 to
+  the ratio is 19.6 to 27.9 after lit rows, 20.1 to 30.2 after an
+  overload and 23.3 to 25.1 after the power-up reset. Longer transfer pulses of 3.9 and 5.9 us moved 42 to
   70 e- after darkness (``doc/attempts/gain_ratio_1.rst`` to
   ``gain_ratio_3.rst``).
 - After the power-up reset and two dark rows, 80 and 84 e- of a 200 e-

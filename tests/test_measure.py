@@ -268,11 +268,13 @@ def test_ratio_worst_of_histories():
     assert notes == []
     assert figures["gain_ratio_power_up"] == pytest.approx(0.390 / 0.019, rel=1e-6)
     assert figures["gain_ratio_lit"] == pytest.approx(0.460 / 0.0206, rel=1e-6)
+    assert figures["gain_ratio_overload"] == pytest.approx(0.438 / 0.020, rel=1e-6)
     assert figures["gain_ratio_darkness"] == pytest.approx(0.295 / 0.0151, rel=1e-6)
     assert figures["gain_ratio"] == pytest.approx(0.295 / 0.0151, rel=1e-6)
     # each packet's fd step above the same row without it
     assert figures["moved_e_power_up"] == pytest.approx(8.0 * E_PER_MV, rel=1e-6)
     assert figures["moved_e_lit"] == pytest.approx(10.0 * E_PER_MV, rel=1e-6)
+    assert figures["moved_e_overload"] == pytest.approx(8.5 * E_PER_MV, rel=1e-6)
     assert figures["moved_e_darkness"] == pytest.approx(7.5 * E_PER_MV, rel=1e-6)
     assert figures["high_packet_mv"] == pytest.approx(295, rel=1e-6)
     assert figures["unity_packet_mv"] == pytest.approx(15.1, rel=1e-6)

@@ -34,7 +34,7 @@ CI runs.
   (PGA) at worst, hold droop 0.38 mV, no level-shifter error, column room
   0.14 V at ff_lowv_hot, and 0.61 V of room to the PGA's clip at fs_cold.
 
-With the ratio bench's three row histories, each packet read against the
+With the ratio bench's row histories, each packet read against the
 same rows without it, the crossed run reads a gain ratio of 19.5 to 26.2
 after lit rows and 22.7 to 27.3 after the power-up reset at the cold
 crossings. After darkness 26 to 67 e- of the 200 e- packet reach fd, and

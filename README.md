@@ -44,7 +44,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 
 | Row | Limit | Figure (worst corner) | Source | Met |
 |---|---|---|---|---|
-| Gain ratio, 200 e-, worst of three row histories, each against the same rows without the packet | at least 10 | not read after a lit row and about 200 dark rows at any corner, where 26 to 67 e- of the packet reach fd; 19.6 (slow_hot) to 27.9 after lit rows, with 129 to 142 e- on fd | extracted core | no, out of reach |
+| Gain ratio, 200 e-, worst of four row histories, each against the same rows without the packet | at least 10 | not read after a lit row and about 200 dark rows at any corner, where 26 to 67 e- of the packet reach fd; 19.6 (slow_hot) to 27.9 after lit rows, with 129 to 142 e- on fd, and 20.1 (slow_hot) to 30.2 after an overload, with 100 to 114 e- on fd | extracted core | no, out of reach |
 | Gain ratio after the power-up reset and two dark rows | at least 10 | 23.3 to 25.1 at typical and the cold corners; not read at slow_hot and fast_hot, where 80 and 84 e- reach fd | extracted core | no |
 | Gain ratio on the core alone (core.toml) | at least 10 | as the channel's, not read after darkness | extracted core | no, out of reach |
 | Unity swing at fd, slow_cold | at least 0.7 V | 0.725 V | extracted core | yes |
@@ -97,7 +97,7 @@ The channel bench runs the whole channel with the co-simulated sequencer, its ki
 
 The bench photodiode is a charge-state model of a pinned diode, defined in benches/photodiode.inc and no part of the IP. It starts empty at its pinning level of 1.2 V, holds 8,158 to 10,839 e- below it (photodiode bench at the five corners, clean-clone CI run), and keeps 1 aF above it, so an empty diode gives the transfer gate nothing to drain. The transfer gate's own source island on pd (its junction, overlap and wiring, 0.247 to 0.258 fF at the cold corners, extracted_pixel bench of the same CI run on the extracted core) belongs to the pixel and is drawn as small as the kit allows. Every transfer drains that island a little further along the gate's subthreshold curve, so the first dark row after a lit row carries the island's lag, and a small packet after dark rows first refills what they drained. The dark_after_lit bench judges the dark level in the sixth dark row after a lit row and prints the lag and the share of a 200 e- packet after one and three dark rows against a known charge on fd (doc/notes/dark_after_lit_lag.rst). The channel bench reads its own dark row first, right after the power-up reset.
 
-The sequencer's reset holds tx on with fd in reset, so the transfer gate drains its source island before the first row, and rst_n must be low while the supplies come up and for one row after. Without it the gate's first edge lifts the empty island of a fresh photodiode above the gate's channel and no small packet moves (doc/notes/small_packet_power_up.rst). Small packets are read only in part after darkness, because a packet first refills what the dark rows before it drained from the island. The ratio bench reads a 200 e- packet after three row histories, each against the same rows without the packet: 129 to 142 e- reach fd after a lit row and two dark rows, 80 to 119 e- after the power-up reset and two dark rows, and 26 to 67 e- after a lit row and about 200 dark rows, too little for a gain ratio to be read. Packets of 2,000 e- and more after small packets move within 0.6 %. Rows not met are listed in signoff/pending, which CI prints, each with the term that sets its figure.
+The sequencer's reset holds tx on with fd in reset, so the transfer gate drains its source island before the first row, and rst_n must be low while the supplies come up and for one row after. Without it the gate's first edge lifts the empty island of a fresh photodiode above the gate's channel and no small packet moves (doc/notes/small_packet_power_up.rst). Small packets are read only in part after darkness, because a packet first refills what the dark rows before it drained from the island. The ratio bench reads a 200 e- packet after four row histories, each against the same rows without the packet: 129 to 142 e- reach fd after a lit row and two dark rows, 100 to 114 e- after a row of four unity full scales and a dark row, 80 to 119 e- after the power-up reset and two dark rows, and 26 to 67 e- after a lit row and about 200 dark rows, too little for a gain ratio to be read. Packets of 2,000 e- and more after small packets move within 0.6 %. Rows not met are listed in signoff/pending, which CI prints, each with the term that sets its figure.
 
 Five faults are planted, each as a patch on a copy of the project: the PGA without its Miller capacitor (caught by the PGA phase margin), C1 of the PGA drawn as one unit in schematic and layout (caught by the PGA's measured gain, which the model takes), the pixel's input pair drawn 0.6 um wide in schematic and layout (caught by the model's open-loop gain A), the column line run over fd in the layout (caught by the pixel coupling row), and the transfer gate opened one clock before the high reference is held (caught by the sequencer's bench).
 

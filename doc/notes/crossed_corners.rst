@@ -36,8 +36,8 @@ CI runs.
 
 With the ratio bench's row histories, each packet read against the
 same rows without it, the crossed run reads a gain ratio of 19.5 to 26.2
-after lit rows and 22.7 to 27.3 after the power-up reset at the cold
-crossings. After darkness 26 to 67 e- of the 200 e- packet reach fd, and
+after lit rows, 18.1 to 27.8 after an overload and 22.7 to 27.3 after the
+power-up reset at the cold crossings. After darkness 26 to 67 e- of the 200 e- packet reach fd, and
 after the power-up reset 80 to 83 e- at the 105 C crossings, so no ratio
 is read there, as at the five corners. The room to the PGA's clip is
 0.59 V at fs_cold, and the idle pixel's load is unchanged at 3.22 to

@@ -40,7 +40,7 @@ The drawn core is described in doc/layout.rst and shown in doc/core_layout.png (
 
 ## 2. Results
 
-The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the model's figures by corner, the main curves and the open items. Every figure below comes from the last CI run on a clean clone (`bash .ci/run` with an empty HOME, three `signoff run`s, 38 minutes 6 seconds), except where a row names another run. The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the model's figures by corner, the main curves and the open items. Every figure below comes from the last CI run on a clean clone (`bash .ci/run` with an empty HOME, three `signoff run`s, 37 minutes 24 seconds), except where a row names another run. The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst corner) | Source | Met |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | extracted pixel | no, out of reach |
 | fd leakage in a dark row, fast_hot | at most 10 fA | 24.4 fA | extracted pixel | no |
 
-DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, and the gain ratio rows, which read 19.5 to 26.2 after lit rows and, as at the five corners, are not read after darkness nor after the power-up reset at 105 C (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of 7.2 to 13.3 mV and a unity dark output within 4.3 mV over its eleven runs, its dark row being the first after the power-up reset, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
+DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, and the gain ratio rows, which read 19.5 to 26.2 after lit rows and 18.1 to 27.8 after an overload and, as at the five corners, are not read after darkness nor after the power-up reset at 105 C (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of 7.2 to 13.3 mV and a unity dark output within 4.3 mV over its eleven runs, its dark row being the first after the power-up reset, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
 
 The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The ratio, linearity, settling, mismatch, noise, model and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
 
@@ -130,4 +130,4 @@ Make the datasheet's model curves (doc/transfer.png, doc/snr.png, doc/noise_spec
     make curves
     python3 benches/datasheet_table.py signoff/channel.toml build/signoff/channel/spec "RUN NAME"
 
-The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 38 minutes 6 seconds on 8 cores: `make channel` about 8 minutes, the channel's sign-off 20 minutes of rows and 5 minutes of planted faults, and the core, the crossed corners and the tests the rest. That is above the 30 minutes that CI aims at, because the ratio bench reads three row histories, each against the same rows without the packet, in the channel, core and crossed configurations, and every row bench starts after the 40 us power-up reset. That run made every figure of the results table.
+The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 37 minutes 24 seconds on 8 cores: `make channel` about 8 minutes, the channel's sign-off 20 minutes of rows and 4 minutes of planted faults, and the core, the crossed corners and the tests the rest. That is above the 30 minutes that CI aims at, because the ratio bench reads four row histories, each against the same rows without the packet, in the channel, core and crossed configurations, and every row bench starts after the 40 us power-up reset. That run made every figure of the results table.

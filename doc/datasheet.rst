@@ -207,8 +207,9 @@ The crossed corners (ss with bcs passives, ff with wcs passives, sf at
 105 C, fs at -40 C, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are held
 in signoff/crossed.toml. Every row there holds except the idle pixel load
 (3.22 to 3.42 fF) and the gain ratio rows. The ratio reads 19.5 to 26.2
-after lit rows and 18.1 to 27.8 after an overload, and as at the five corners no ratio is read after darkness
-(26 to 67 e- on fd) nor after the power-up reset at 105 C (80 to 83 e-).
+after lit rows and 18.1 to 27.8 after an overload, and as at the five
+corners no ratio is read after darkness (26 to 67 e- on fd) nor after the
+power-up reset at 105 C (80 to 83 e-).
 
 The whole channel, with the co-simulated sequencer acting, reads its first
 dark row after the power-up reset at 7.2 to 13.3 mV in the high range and

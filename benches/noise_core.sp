@@ -3,13 +3,18 @@
 * ============================================================================
 
 * benches/noise.py sets fd_level and inn_level to the transient's held state
-* of a dark row, just before its reference is held.
+* of a dark row, just before its reference is held. vrst stays at its 2.45 V
+* reference, so the off reset devices carry what fd's distance from vrst
+* drives through them, and their noise reaches fd.
 
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/spice/core.spice
 
 * supplies and references
 vvdda  vdda    0 {vdd}
+vvrst  vrst_s  0 2.45
+rvrst  vrst_s  vrst 1k
+xbprst vrst    0 cap_cmim w=25.8u l=25.8u
 vvfd   vfd_s   0 {fd_level}
 rvfd   vfd_s   vfd 1k
 vvinn  vinn_s  0 {inn_level}
@@ -24,7 +29,7 @@ vvhi   hi_s    0 {vdd}
 rvhi   hi_s    hi 1k
 
 * core: sel, reset and fb off, az on, PGA reset off, hs tracking
-xcore vdda 0 vfd vcm iref pd col pout hr hs lr ls
+xcore vdda 0 vrst vcm iref pd col pout hr hs lr ls
 +     hi 0 0 hi hi 0 0 hi 0 hi hi 0 0 hi 0 hi core
 xcol  col 0 cap_cmim w=25.8u l=25.8u
 xpd   pd 0 vpin hi photodiode

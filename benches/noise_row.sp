@@ -2,13 +2,17 @@
 * noise_row.sp   transient references for the noise bench
 * ============================================================================
 
+* The switches are driven as the channel drives them, through its kit
+* buffers and level shifters (benches/driver_rig.inc), so fd leaves each
+* reset at the level that the channel's switch edges give it.
+
 * rows: dark, dark, lit, dark, dark, 200 e-
 .param tclk = 100n
 .param trow = {400*tclk}
 .param q0 = 0     q1 = 0  q2 = 6000  q3 = 0
 .param q4 = 0     q5 = 200  q6 = 0  q7 = 0
 
-.include $ROOT/benches/core_rig.inc
+.include $ROOT/benches/driver_rig.inc
 
 .save v(xcore.xpix.inn)
 

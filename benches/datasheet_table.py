@@ -20,7 +20,7 @@ SOURCE = {
     "linearity":       "extracted core",
     "settling":        "extracted core",
     "mismatch":        "extracted core",
-    "noise":           "extracted core, .noise estimate",
+    "noise":           "extracted core, schematic periphery, .noise estimate",
     "power":           "extracted core, schematic periphery, co-simulated sequencer",
     "channel":         "extracted core, schematic periphery, co-simulated sequencer",
     "pixel_loop":      "extracted pixel and colbias",

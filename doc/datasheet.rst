@@ -62,7 +62,8 @@ pga                       two-stage Miller OTA, C1 = 400 fF, C2 = 200 fF and a
 hold                      four 1 pF nodes of four 250 fF cap_cmim units in a
                           common-centroid array, CMOS transmission gates
 lvlshift                  cross-coupled level shifter with output inverters,
-                          both polarities, vtg rail for the transfer gate
+                          both polarities, vtg rail for the transfer gate; the
+                          reset NMOS's gate follows rstb through one inverter
 row_sequencer             400-clock row, ten switch controls from flip-flops
 ========================  ======================================================
 
@@ -231,8 +232,15 @@ noise does, and the double sampling suppresses what lies below about
 
 .. image:: noise_spectrum.png
 
-The estimate is 1.89 e- rms at typical and 2.46 e- rms at slow_hot, where
-C_FD is largest (2.63 fF) (noise bench, CI run, extracted core). It leaves
+The core is held with vrst at its 2.45 V reference and with fd and inn at
+the levels of a dark row just before its reference is held, the row's
+switches driven through the channel's kit buffers and level shifters, so
+the off reset devices carry what fd's distance from vrst drives through
+them. fd sits 41 mV below to 3 mV above vrst there at the five corners and
+the six crossed ones (Pixel, section 1). The estimate is
+1.89 e- rms at typical and 2.52 e- rms at slow_hot, where C_FD is largest
+(2.61 fF), and 1.53 to 2.59 e- at the crossed corners, ss_bcs the worst
+(noise bench, CI run, extracted core). It leaves
 out the noise of the transfer itself. At each transfer the gate drains its
 own source island on pd in subthreshold, a soft reset whose noise .noise
 cannot show and the double sampling does not remove, and that noise rides
@@ -313,7 +321,8 @@ Deck                              Parameters
                                   the pixel unselected, and its output limits
                                   from slow column ramps
 ``benches/noise_core.sp``         high-range noise from .noise of the core held
-                                  at the test-charge row's levels
+                                  at the test-charge row's levels, vrst at its
+                                  reference
 ``benches/model_row.sp``          the compared rows, which feed nothing into
                                   the model
 ================================  ==============================================

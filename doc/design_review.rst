@@ -199,7 +199,7 @@ circuits and benches, and each is covered by the bench or run named.
      - The reset injection doubles with the smaller C_FD and lifts the
        column above vdda - 0.4 V.
      - major
-     - CMOS reset, vrst at 2.45 V: fd leaves reset 7 to 31 mV above it.
+     - CMOS reset, vrst at 2.45 V, both gates switched on one edge.
      - column_reset_level and column_reset_headroom rows at every corner.
    * - 14
      - A dark row moved 14 to 25 e-, which at the higher conversion gain
@@ -398,3 +398,9 @@ Each fix is in the landed files.
      - blocker
      - Reset holds tx on with fd in reset.
      - ratio bench (gain_ratio_after_power_up row).
+   * - 33
+     - With the shipped level shifters rst fell 1 to 3 ns after rstb rose,
+       leaving fd 160 mV below vrst at 3.6 V.
+     - major
+     - rst follows rstb through one inverter.
+     - noise bench, vrst at its reference, at all eleven corners.

@@ -17,6 +17,19 @@ and a 0.3/2 um ff load at 3.6 V and -40 C gives well under that, so the latch
 flips at every corner. The output inverters (1/0.45 um NMOS, 2/0.45 um PMOS)
 drive the 20 fF switch gate of the testbench.
 
+The two outputs are not simultaneous. The rising one comes from the latch
+node that a pull-down drives, and the falling one follows the other node,
+which the weak load pulls up: on the reset shifter rstb rose in 0.16 to
+0.47 ns and its own rst output fell 1.1 to 2.6 ns later (reset_release
+bench with that output on the reset NMOS, the five corners and the six
+crossed ones at both logic supplies, extracted core). Only the pixel's reset pair needs its two gates to move
+together, so the channel's periphery (``spice/channel.spice``) drives the
+reset NMOS's gate from rstb through one inverter (4/0.45 um NMOS, 1/0.45 um
+PMOS) and leaves the reset shifter's out unconnected. rst then falls 0.02
+to 0.07 ns after rstb rises, both at half the rail (same bench, CI run),
+and fd leaves reset 54 mV below to 2 mV above vrst (failure note "Reset
+edges from the level shifter").
+
 2. Results
 ==========
 

@@ -41,7 +41,7 @@ xils   ils   c_ls   vddd vss sg13g2_inv_1
 
 * level shifters, transfer gate on its own rail
 xlsel  vddd vdda vss bsel  isel  sel   selb  lvlshift
-xlrst  vddd vdda vss brst  irst  rst   rstb  lvlshift
+xlrst  vddd vdda vss brst  irst  rstl  rstb  lvlshift
 xlaz   vddd vdda vss baz   iaz   az    azb   lvlshift
 xlfb   vddd vdda vss bfb   ifb   fb    fbb   lvlshift
 xltx   vddd vtg  vss btx   itx   tx    txb   lvlshift
@@ -50,6 +50,16 @@ xlhr   vddd vdda vss bhr   ihr   hrg   hrgb  lvlshift
 xlhs   vddd vdda vss bhs   ihs   hsg   hsgb  lvlshift
 xllr   vddd vdda vss blr   ilr   lrg   lrgb  lvlshift
 xlls   vddd vdda vss bls   ils   lsg   lsgb  lvlshift
+
+* reset NMOS gate, from rstb
+* The shifter's rising output is its fast edge, from the latch node that
+* its pull-down drives, and its falling output follows through the weak
+* load. The reset pair gives back the PMOS's injection only when the NMOS's
+* gate falls as the PMOS's rises, so rst follows rstb through one inverter
+* and both leave the reset on rstb's fast edge. The shifter's own rst output
+* (rstl) drives nothing.
+xrstn  rst   rstb   vss    vss    sg13_hv_nmos w=4u   l=0.45u    $ pulls rst down within a tenth of a ns of rstb's rise
+xrstp  rst   rstb   vdda   vdda   sg13_hv_pmos w=1u   l=0.45u    $ closes the reset, an edge that is not timed
 
 * estimated wire loads on the switch gates
 xwsel  sel  vss cparasitic c=10f                             $ gate line of a few um

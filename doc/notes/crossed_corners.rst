@@ -42,3 +42,9 @@ after the power-up reset 80 to 83 e- at the 105 C crossings, so no ratio
 is read there, as at the five corners. The room to the PGA's clip is
 0.59 V at fs_cold, and the idle pixel's load is unchanged at 3.22 to
 3.42 fF (signoff run of signoff/crossed.toml, clean-clone CI run).
+
+The noise bench runs at the crossings too, with vrst at its reference and
+the switches driven through the channel's kit buffers and level shifters.
+It reads 1.53 e- (ff_wcs) to 2.59 e- (ss_bcs) against the 3 e- limit, with
+fd in the dark row 41 mV below to 3 mV above vrst (signoff run of
+signoff/crossed.toml, clean-clone CI run).

@@ -33,7 +33,7 @@ The blocks are listed in the following table.
 | hold | spice/hold.spice | four 1 pF nodes of four 250 fF cap_cmim units behind CMOS transmission gates |
 | lvlshift | spice/lvlshift.spice | cross-coupled level shifter with output inverters, both polarities |
 | core | spice/core.spice, layout/core.py | pixel, colbias, pga and hold, drawn as one cell from the kit's PCells |
-| channel | spice/channel.spice | core and its periphery: kit control buffers on vddd and ten level shifters |
+| channel | spice/channel.spice | core and its periphery: kit control buffers on vddd, ten level shifters, and the inverter that drives the reset NMOS's gate from rstb |
 | row_sequencer | rtl/row_sequencer.sv | 400-clock row, ten switch controls from flip-flops |
 
 The drawn core is described in doc/layout.rst and shown in doc/core_layout.png (94 by 164 um), the pixel in doc/pixel.rst and doc/pixel_layout.png. The block notes, the design review table, the attempts on rows that stay unmet and a short note on each design failure met so far are kept under doc/.
@@ -52,7 +52,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | Settling of the held samples, slow_hot | at most 0.5 % | 0.23 % | extracted core | yes |
 | High-range dark output, mismatch sigma at fd | at most 0.5 mV | 0.0020 mV (30 samples) | extracted core | yes |
 | High-range gain, mismatch sigma/mean | at most 0.08 | 0.0062 (30 samples) | extracted core | yes |
-| High-range noise (estimate) | at most 3 e- rms | 2.46 e- (slow_hot), 1.58 at best; the estimate excludes the transfer's own noise (the soft reset of the gate's source island at each transfer), which .noise cannot show | extracted core | yes |
+| High-range noise (estimate) | at most 3 e- rms | 2.52 e- (slow_hot), 1.58 at best, 2.59 e- at the crossed ss_bcs; the estimate excludes the transfer's own noise (the soft reset of the gate's source island at each transfer), which .noise cannot show | extracted core | yes |
 | High-range noise, stretch | at most 1.5 e- rms | 1.58 e- (fast_cold) at best | extracted core | no (stretch) |
 | Power per column, typical | at most 260 uW | 187.6 uW | extracted core | yes |
 | Channel read errors, typical | 0 | 0 | extracted core, sequencer acting | yes |
@@ -93,7 +93,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 
 DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, and the gain ratio rows, which read 19.5 to 26.2 after lit rows and 18.1 to 27.8 after an overload and, as at the five corners, are not read after darkness nor after the power-up reset at 105 C (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of 7.2 to 13.3 mV and a unity dark output within 4.3 mV over its eleven runs, its dark row being the first after the power-up reset, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
 
-The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The ratio, linearity, settling, mismatch, noise, model and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
+The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The noise bench drives the same kit buffers and level shifters from the sequencer's phase table at the logic level, so fd leaves each reset where the channel's switch edges leave it, and holds vrst at its reference in .noise. The ratio, linearity, settling, mismatch, model and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
 
 The bench photodiode is a charge-state model of a pinned diode, defined in benches/photodiode.inc and no part of the IP. It starts empty at its pinning level of 1.2 V, holds 8,158 to 10,839 e- below it (photodiode bench at the five corners, clean-clone CI run), and keeps 1 aF above it, so an empty diode gives the transfer gate nothing to drain. The transfer gate's own source island on pd (its junction, overlap and wiring, 0.247 to 0.258 fF at the cold corners, extracted_pixel bench of the same CI run on the extracted core) belongs to the pixel and is drawn as small as the kit allows. Every transfer drains that island a little further along the gate's subthreshold curve, so the first dark row after a lit row carries the island's lag, and a small packet after dark rows first refills what they drained. The dark_after_lit bench judges the dark level in the sixth dark row after a lit row and prints the lag and the share of a 200 e- packet after one and three dark rows against a known charge on fd (doc/notes/dark_after_lit_lag.rst). The channel bench reads its own dark row first, right after the power-up reset.
 

@@ -146,7 +146,8 @@ def main():
     cells, flat = noise.netlist_cells(netlist)
     if not flat:
         raise measure.MeasureError("core is not extracted in this netlist")
-    logs = noise.held_state(os.getcwd(), folder, os.environ["SIGNOFF_HEADER"], netlist)
+    logs = noise.held_state(os.getcwd(), folder, os.environ["SIGNOFF_HEADER"], netlist,
+                            "pixel_row")
     f = measure.read_figures(logs, ["col_gain", "fd_cap_ff"])
     cc = coupling(netlist, "xpix_fd", "col") * 1e15
     gain = f["col_gain"]

@@ -88,15 +88,15 @@ def run(text, name, folder):
     return log
 
 
-def held_state(root, folder, header, netlist):
-    """Runs the row transient, then the core held in its high-range state
-    at the transient's levels, and returns both logs."""
+def held_state(root, folder, header, netlist, row_deck="noise_row"):
+    """Runs the row transient of benches/ROW_DECK.sp, then the core held in
+    its high-range state at the transient's levels, and returns both logs."""
     benches = os.path.join(root, "benches")
     cells, flat = netlist_cells(netlist)
 
-    rows = run(deck(os.path.join(benches, "noise_row.sp"), root, header, netlist,
+    rows = run(deck(os.path.join(benches, f"{row_deck}.sp"), root, header, netlist,
                     cells=cells, flat=flat),
-               "noise_row", folder)
+               row_deck, folder)
     held = measure.read_figures(rows, ["held_fd_v", "held_inn_v"])
     core = run(deck(os.path.join(benches, "noise_core.sp"), root, header, netlist,
                     f".param fd_level = {held['held_fd_v']:.6f}\n"

@@ -204,17 +204,17 @@ The gain ratio on the core alone, with its switches driven from the
 testbench (signoff/core.toml, kind analog), reads as in the ratio bench
 above, from the same deck, and is not read after darkness either. DRC and
 LVS of core and of each of its four blocks are clean.
-The crossed corners (ss with bcs passives, ff with wcs passives, sf at
-105 C, fs at -40 C, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are held
-in signoff/crossed.toml. Every row there holds except the idle pixel load
-(3.22 to 3.42 fF) and the gain ratio rows. The ratio reads 19.5 to 26.2
-after lit rows and 18.1 to 27.8 after an overload, and as at the five
-corners no ratio is read after darkness (26 to 67 e- on fd) nor after the
-power-up reset at 105 C (80 to 83 e-).
+The crossed corners (ss with bcs passives, ff with wcs passives, sf at 105
+C, fs at -40 C, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are held in
+signoff/crossed.toml. Every row there holds except the idle pixel load
+(3.22 to 3.42 fF) and the gain ratio rows; the noise reads 1.53 to 2.59 e-.
+The ratio reads 19.5 to 26.2 after lit rows and 18.1 to 27.8 after an
+overload, and as at the five corners no ratio is read after darkness (26 to
+67 e- on fd) nor after the power-up reset at 105 C (80 to 83 e-).
 
 The whole channel, with the co-simulated sequencer acting, reads its first
-dark row after the power-up reset at 7.2 to 13.3 mV in the high range and
-within 4.3 mV in the unity range at every corner and logic supply, and a
+dark row after the power-up reset at 7.3 to 14.5 mV in the high range and
+within 0.6 mV in the unity range at every corner and logic supply, and a
 1,250 e- packet clips the high range at 1.27 to 1.86 V (channel bench,
 eleven runs).
 

@@ -21,12 +21,14 @@ The two outputs are not simultaneous. The rising one comes from the latch
 node that a pull-down drives, and the falling one follows the other node,
 which the weak load pulls up: on the reset shifter rstb rose in 0.16 to
 0.47 ns and its own rst output fell 1.1 to 2.6 ns later (reset_release
-bench with that output on the reset NMOS, the five corners and the six
-crossed ones at both logic supplies, extracted core). Only the pixel's reset pair needs its two gates to move
+bench with that output on the reset NMOS, signoff sim of
+signoff/channel.toml and signoff/crossed.toml at their eleven corners and
+both logic supplies, extracted core; no row reads it, so CI does not run
+it). Only the pixel's reset pair needs its two gates to move
 together, so the channel's periphery (``spice/channel.spice``) drives the
 reset NMOS's gate from rstb through one inverter (4/0.45 um NMOS, 1/0.45 um
 PMOS) and leaves the reset shifter's out unconnected. rst then falls 0.02
-to 0.07 ns after rstb rises, both at half the rail (same bench, CI run),
+to 0.07 ns after rstb rises, both at half the rail (same bench and runs),
 and fd leaves reset 54 mV below to 2 mV above vrst (failure note "Reset
 edges from the level shifter").
 

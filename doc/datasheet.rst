@@ -272,10 +272,9 @@ its straight line while the bench drives its column up slowly with the
 pixel unselected (0.08 to 0.15 V). The unity full scale is the charge on
 fd at which ls reaches that limit, on the secant of the unity output
 through a transistor row that carries 10,000 e- on fd. The model bench
-gives 11,100 to 11,400 e- and 73.1 to 77.1 dB (73.1 dB at slow_hot, where
+gives 11,000 to 11,400 e- and 73.0 to 77.1 dB (73.0 dB at slow_hot, where
 the noise is highest), so the 72 dB stretch row is met at every corner
-(signoff sim signoff/channel.toml model --corner CORNER, each corner,
-extracted core). The bench photodiode's full well (8,160 e- at fast_hot to
+(model bench, clean-clone CI run, extracted core). The bench photodiode's full well (8,160 e- at fast_hot to
 10,840 e- at slow_cold) is not part of this figure.
 
 8. Channel model
@@ -427,4 +426,4 @@ after four unity full scales meet their rows at every corner.
 
 The noise stretch row of 1.5 e- is printed and not met (best 1.58 e- at
 fast_cold). The dynamic range's stretch row of 72 dB is met at every corner
-(73.1 dB at slow_hot, model bench).
+(73.0 dB at slow_hot, model bench).

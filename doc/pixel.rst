@@ -37,7 +37,7 @@ Figure                                  Value
 Open-loop gain A at the held level      21 to 27
 Open-loop C_FD                          2.34 to 2.63 fF
 Gain ratio, high to unity, lit rows     19.6 to 27.9
-High-range noise, CDS at 9 us           1.58 to 2.46 e- rms
+High-range noise, CDS at 9 us           1.58 to 2.52 e- rms
 fd leakage, dark row, fast_hot          24.4 fA
 fd-to-column coupling                   none extracted
 ======================================  ==================

@@ -40,7 +40,7 @@ The drawn core is described in doc/layout.rst and shown in doc/core_layout.png (
 
 ## 2. Results
 
-The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the model's figures by corner, the main curves and the open items. Every figure below comes from the last CI run on a clean clone (`bash .ci/run` with an empty HOME, three `signoff run`s, 37 minutes 24 seconds), except where a row names another run. The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the model's figures by corner, the main curves and the open items. Every figure below comes from the last CI run on a clean clone (`bash .ci/run` with an empty HOME, three `signoff run`s, 57 minutes 20 seconds), except where a row names another run. The core (pixel, colbias, pga, hold) is simulated from its extraction (Magic, capacitance only), and the level shifters and kit buffers from their schematics. Each row is held at every corner (typical, slow_cold, slow_hot, fast_cold, fast_hot) unless the corner is named, and the worst corner is given. The noise figure is an estimate from .noise with the double-sampling transfer, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst corner) | Source | Met |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | Pixel OTA phase margin, unity gain | at least 60 deg | 91.2 deg (fast_cold) | extracted pixel | yes |
 | PGA phase margin, worse phase | at least 60 deg | 78.4 deg (fast_hot) | schematic PGA | yes |
 | Model against transistors, high range, 200 e- | at most 3 % | 1.49 % (slow_cold), with 134 to 145 e- on fd | model, block runs and extracted core | yes |
-| Dynamic range, stretch | at least 72 dB | 73.1 dB (slow_hot), 77.1 at best | model and extracted core | yes (stretch) |
+| Dynamic range, stretch | at least 72 dB | 73.0 dB (slow_hot), 77.1 at best | model and extracted core | yes (stretch) |
 | Pixel open-loop gain A, from a test charge | 20 to 40 | 21.5 (slow_hot) to 26.1 | extracted core | yes |
 | A over the open-loop C_FD | at most 14 /fF | 11.2 /fF (fast_cold) | extracted core | yes |
 | PGA closed-loop gain, PGA alone | 1.96 to 2.04 | 1.9923 to 1.9926 | schematic PGA, extracted core | yes |
@@ -130,4 +130,4 @@ Make the datasheet's model curves (doc/transfer.png, doc/snr.png, doc/noise_spec
     make curves
     python3 benches/datasheet_table.py signoff/channel.toml build/signoff/channel/spec "RUN NAME"
 
-The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 37 minutes 24 seconds on 8 cores: `make channel` about 8 minutes, the channel's sign-off 20 minutes of rows and 4 minutes of planted faults, and the core, the crossed corners and the tests the rest. That is above the 30 minutes that CI aims at, because the ratio bench reads four row histories, each against the same rows without the packet, in the channel, core and crossed configurations, and every row bench starts after the 40 us power-up reset. That run made every figure of the results table.
+The whole sign-off, as CI runs it, is `make signoff` (or `bash .ci/run`, which also installs what it needs and runs the tests). The last clean-clone run of CI, with an empty HOME, took 57 minutes 20 seconds on 8 cores: `make channel` about 8 minutes, the channel's sign-off 29 minutes of rows and 6 minutes of planted faults, the core 4 minutes, the crossed corners 11 minutes, and the tests the rest. That is above the 30 minutes that CI aims at, because the ratio bench reads four row histories, each against the same rows without the packet, in the channel, core and crossed configurations, every row bench starts after the 40 us power-up reset, and the noise bench drives its rows through the channel's kit buffers and level shifters, about 6 minutes a corner at eleven corners. That run made every figure of the results table.

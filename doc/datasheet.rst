@@ -237,15 +237,15 @@ the levels of a dark row just before its reference is held, the row's
 switches driven through the channel's kit buffers and level shifters, so
 the off reset devices carry what fd's distance from vrst drives through
 them. fd sits 41 mV below to 3 mV above vrst there at the five corners and
-the six crossed ones (Pixel, section 1). The estimate is
-1.89 e- rms at typical and 2.52 e- rms at slow_hot, where C_FD is largest
-(2.61 fF), and 1.53 to 2.59 e- at the crossed corners, ss_bcs the worst
-(noise bench, CI run, extracted core). It leaves
-out the noise of the transfer itself. At each transfer the gate drains its
-own source island on pd in subthreshold, a soft reset whose noise .noise
-cannot show and the double sampling does not remove, and that noise rides
-on every packet that the gate moves. The unity range's noise is its reset
-kT/C, 26 e- rms at typical (section 4.2).
+the six crossed ones (Pixel, section 1; noise bench, CI run). The estimate
+is 1.89 e- rms at typical and 2.52 e- rms at slow_hot, where C_FD is
+largest (2.61 fF), and 1.53 to 2.59 e- at the crossed corners, ss_bcs the
+worst (noise bench, CI run, extracted core). It leaves out the noise of the
+transfer itself. At each transfer the gate drains its own source island on
+pd in subthreshold, a soft reset whose noise .noise cannot show and the
+double sampling does not remove, and that noise rides on every packet that
+the gate moves. The unity range's noise is its reset kT/C, 26 e- rms at
+typical (section 4.2).
 
 7. Transfer and dynamic range
 =============================
@@ -269,13 +269,14 @@ carries its reset kT/C noise (doc/curves.txt holds the figures).
 The dynamic range is the unity full scale over the high-range noise from
 .noise. The PGA's lower limit is the output at which it falls 1 % short of
 its straight line while the bench drives its column up slowly with the
-pixel unselected (0.08 to 0.15 V). The unity full scale is the charge on
-fd at which ls reaches that limit, on the secant of the unity output
-through a transistor row that carries 10,000 e- on fd. The model bench
-gives 11,000 to 11,400 e- and 73.0 to 77.1 dB (73.0 dB at slow_hot, where
-the noise is highest), so the 72 dB stretch row is met at every corner
-(model bench, clean-clone CI run, extracted core). The bench photodiode's full well (8,160 e- at fast_hot to
-10,840 e- at slow_cold) is not part of this figure.
+pixel unselected (0.08 to 0.15 V). The unity full scale is the charge on fd
+at which ls reaches that limit, on the secant of the unity output through a
+transistor row that carries 10,000 e- on fd. The model bench gives 11,000
+to 11,400 e- and 73.0 to 77.1 dB (73.0 dB at slow_hot, where the noise is
+highest), so the 72 dB stretch row is met at every corner (model bench,
+clean-clone CI run, extracted core). The bench photodiode's full well
+(8,160 e- at fast_hot to 10,840 e- at slow_cold) is not part of this
+figure.
 
 8. Channel model
 ================

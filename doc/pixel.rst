@@ -22,11 +22,11 @@ rst from rstb through one inverter, so both gates leave the reset on the
 level shifter's fast edge (failure note "Reset edges from the level
 shifter"). With those drivers a dark row's fd sits 41 mV below to 3 mV
 above vrst just before its reference is held, at the five corners and the
-six crossed ones (noise bench, extracted core), so the PMOS's drain
-junction is at most 3 mV forward biased. The transfer gate (0.3/0.45 um)
-has the photodiode as its source and is driven to vtg = 2.1 V (section 2).
-The fb and az switches are PMOS (0.3/0.4 um), and the auto-zero capacitor
-is an NMOS of 6.5/6.5 um, about 200 fF.
+six crossed ones (noise bench, clean-clone CI run, extracted core), so the
+PMOS's drain junction is at most 3 mV forward biased. The transfer gate
+(0.3/0.45 um) has the photodiode as its source and is driven to vtg = 2.1 V
+(section 2). The fb and az switches are PMOS (0.3/0.4 um), and the
+auto-zero capacitor is an NMOS of 6.5/6.5 um, about 200 fF.
 
 The main figures on the extracted core are given in the following table.
 Each comes from the run that the README's results table names.

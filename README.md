@@ -91,7 +91,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | Column load of an idle pixel | at most 3 fF | 3.40 fF (slow_hot) | extracted pixel | no, out of reach |
 | fd leakage in a dark row, fast_hot | at most 10 fA | 24.4 fA | extracted pixel | no |
 
-DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, and the gain ratio rows (the noise reads 1.53 to 2.59 e-), which read 19.5 to 26.2 after lit rows and 18.1 to 27.8 after an overload and, as at the five corners, are not read after darkness nor after the power-up reset at 105 C (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of 7.3 to 14.5 mV and a unity dark output within 0.6 mV over its eleven runs, its dark row being the first after the power-up reset, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
+DRC and LVS of core and of each of its four blocks are clean (signoff run of signoff/core.toml). The crossed corners (ss against bcs passives, ff against wcs, sf, fs, ff at 3.0 V and 105 C, ss at 3.6 V and -40 C) are kept as rows of signoff/crossed.toml, and every row there holds except the idle pixel's load, 3.42 fF at worst, and the gain ratio rows, which read 19.5 to 26.2 after lit rows and 18.1 to 27.8 after an overload and, as at the five corners, are not read after darkness nor after the power-up reset at 105 C; the noise reads 1.53 to 2.59 e- there (doc/notes/crossed_corners.rst). The channel bench reads a high-range dark output of 7.3 to 14.5 mV and a unity dark output within 0.6 mV over its eleven runs, its dark row being the first after the power-up reset, and a 1,250 e- packet clips the high range at 1.27 to 1.86 V. The sequencer's flow also reports 13 items of the kit's whole-chip density and coverage rules on its 141 by 147 um block, which its script prints as density_items and leaves out of the violation count.
 
 The channel bench runs the whole channel with the co-simulated sequencer, its kit buffers and level shifters. The noise bench drives the same kit buffers and level shifters from the sequencer's phase table at the logic level, so fd leaves each reset where the channel's switch edges leave it, and holds vrst at its reference in .noise. The ratio, linearity, settling, mismatch, model and overload benches drive the core's switches from the testbench through 1 kohm with 2 ns edges in the sequencer's row timing, at reltol 1e-4, which takes seconds where the co-simulated row takes minutes.
 
